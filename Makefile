@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# Makefile : builds, simulations and tests of the esphal column ADC
+# ---------------------------------------------------------------------------
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS    := integrator comparator reference_buffer bias phase_generator
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SEQUENCER := build/rtl/sequencer.vvp
+CONFIG   := signoff/esphal.toml
+SEED     ?= 7
+SEEDS    ?= 20
+
+export PDK := ihp-sg13g2
+
+.PHONY: all setup build netlists rtl schematics test typical trim corners mismatch signoff clean
+
+all: build
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(MAKE) build
+
+build: netlists rtl
+
+# -- leaf cells --------------------------------------------------------------
+# xschem needs a settings folder in HOME, and a memory undo buffer when many
+# netlists start at once.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells; set undo_type memory" \
+	    -o $(CURDIR)/$(@D) -N $(@F) $< >/dev/null
+	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+netlists: $(NETLISTS)
+
+# The schematics are written by their cell scripts and committed.
+schematics:
+	for cell in $(CELLS); do $(PYTHON) cells/$$cell.py || exit 1; done
+
+# -- sequencer ---------------------------------------------------------------
+$(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+rtl: $(SEQUENCER)
+
+# -- tests and simulations ---------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q
+
+typical: build
+	signoff sim $(CONFIG) transfer --corner tt
+
+trim: build
+	$(PYTHON) benches/trim_sample.py --seed $(SEED)
+
+corners: build
+	signoff sim $(CONFIG) transfer ota buffer startup power
+
+mismatch: build
+	signoff sim $(CONFIG) offset halving --samples $(SEEDS)
+
+signoff: build test
+	signoff run $(CONFIG)
+	@echo "--- signoff/pending ---"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

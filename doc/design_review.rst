@@ -1,0 +1,205 @@
+..
+   ---------------------------------------------------------------------------
+   design_review.rst : review findings and the runs that cover them
+   ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before design work by passes that had no part in it,
+and again after its fixes. The table below keeps each finding, in this
+project's words, with its severity, the fix taken and the test or run that
+covers it. A run named as pending is not built yet and stands in the pending
+list of the sign-off configuration.
+
+1. Findings on the plan
+-----------------------
+
+The first nineteen findings came from the review passes on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A search on the output code with equal input levels sees only the
+       0/1 edge, so the trimmed offset is one-sided, up to -1 LSB, and every
+       centre input at tt reads one code high.
+     - blocks the typical transfer row
+     - Trim mode: A is charged from VCM on both plates, so every strobe
+       sees only the offset and the code is 0 or 1023 by its sign.
+     - tests/test_trim.py; transfer bench at tt; offset bench
+   * - R2
+     - A top-plate parasitic mismatch of 6 fF between A and B gives 0.2 %
+       of ratio error against 0.1 %.
+     - blocks the halving and DNL rows
+     - Identical switch sets on A and B, and bottom plates released before
+       the share switch.
+     - halving bench over 20 samples
+   * - R3
+     - A transfer metric that quantises its own gain reads 0.9 LSB for a
+       perfect converter with a gain of 0.9995.
+     - makes the typical transfer row fragile
+     - Gain from two end-point conversions read without quantisation (last
+       threshold plus the residue at the last strobe); inputs at
+       (k + 0.5) LSB / G.
+     - tests/test_measure.py (pure gain reads 0, 0.6 LSB of offset reads 1,
+       swapped end points and garbled records fail)
+   * - R4
+     - A combinational sign that changes during a dump swaps B's switches
+       while they are closed.
+     - risks transfer, DNL and the logic bench
+     - CF stays in the loop, the held output is strobed in phase 1, the SR
+       latch holds through phase 2, and the code is registered on the
+       falling edge.
+     - transfer bench; the logic bench (pending)
+   * - R5
+     - Storing the OTA offset at every bit cycle freezes OTA noise into CF
+       at each opening.
+     - blocks the noise row
+     - One null per conversion through an auxiliary pair on CAZ, CF closed
+       through the bit cycles, CSR and CSS off the nodes after cycle 2.
+     - noise bench (pending); transfer bench
+   * - R6
+     - The noise budget left out the OTA noise frozen on B at each dump.
+     - blocks the noise row
+     - Table 4 redone with a dump factor of 1.3.
+     - noise bench (pending)
+   * - R7
+     - A one-sided trim and an 18 % drift of I/gm give 1.8 to 2.1 LSB of
+       residual offset.
+     - blocks the residual offset row
+     - Centred trim, 0.2 mV steps, comparator offset sigma under 1 mV.
+     - offset bench, 8 samples
+   * - R8
+     - With CSR and CSS off the nodes in later dumps, the loop crossover
+       rises and the phase margin falls under 60 deg.
+     - risks the OTA phase margin row
+     - The ota bench breaks the loop in every network the OTA sees.
+     - ota bench, every corner
+   * - R9
+     - The buffers were budgeted on a load they never see: 96 pF floats
+       between VREFP and VREFN while A charges.
+     - risks the buffer phase margin row
+     - The buffer bench loads VREFP and VREFN with the floating load,
+       charged and unloaded, and VCM light and heavy.
+     - buffer bench, every corner
+   * - R10
+     - The CPU plan assumed 40 s a conversion.
+     - risks CI time
+     - t_conv is measured and recorded with the CI time; conversions run
+       back to back in one steered transient.
+     - README, section on run time
+   * - R11
+     - A bright row of 32 columns pushes up to 24 pC through CSS into a
+       shared VCM within the sampling cycle.
+     - blocks the transfer row
+     - CSS takes the pixel's step on the column's own summing node, held by
+       its OTA in unity gain.
+     - transfer bench with the 31-column load driven by a dark row, then a
+       bright one
+   * - R12
+     - The OTA input common mode did not fit the supply at ss and -20 C.
+     - blocks every row at ss_cold
+     - One common mode of 0.40 V for the summing nodes, the outputs and
+       every plate reference, with a PMOS input pair.
+     - ota, startup and transfer benches at ss_cold
+   * - R13
+     - A sign made by swapping B's plates weighs add and subtract by the
+       plate parasitic.
+     - risks DNL
+     - B+ and B- are cross-coupled to the opposite summing nodes.
+     - integrator schematic (dump switches dad and dsb); halving and
+       transfer benches
+   * - R14
+     - CSR had one cycle to forget a full-scale conversion.
+     - risks transfer
+     - CSR and CSS are discharged in cycle 3 and track from cycle 4.
+     - transfer bench, which converts a full-scale input before each low
+       one
+   * - R15
+     - With the main inputs tied to the outputs and the auxiliary loop on
+       the outputs too, the null kept 0.95 of the offset.
+     - blocks DNL, residual offset and transfer on any mismatch sample
+     - The main inputs are shorted on VCM during the null and only the
+       auxiliary loop closes; CF's reset switches stay open then.
+     - halving bench (summing-node error) over 20 samples; offset bench
+   * - R16
+     - A null stored once freezes the main pair's noise at up to 18 times
+       its weight.
+     - blocks the noise row
+     - CAZ takes 1/16 of each new null (Cu of CAZ/15 shared in cycle 0,
+       phase 2), with full updates during reset.
+     - noise bench (pending)
+   * - R17
+     - At 2.5 sigma the residual offset budget was 1.52 LSB.
+     - risks the residual offset row
+     - Comparator offset sigma 0.9 mV or less and fine trim steps out to
+       about 4 sigma.
+     - offset bench, 8 samples
+   * - R18
+     - The null never sees the dump switches' charge mismatch, a summing
+       node error of about 12 uV sigma.
+     - risks DNL
+     - Small dump switches with half-size dummies.
+     - halving bench prints the summing-node error over 20 samples
+   * - R19
+     - Noise at the last strobe exceeds the fine trim step, so single
+       decisions near a threshold are wrong a third of the time.
+     - risks residual offset in silicon
+     - Each trim step is decided on a majority of 16 conversions (one in
+       the noiseless transient).
+     - tests/test_trim.py, noisy sequences near a threshold
+
+2. Findings of the second review
+--------------------------------
+
+Four more cases were found by reading the plan and the specification. They
+were entered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The DNL and INL rows never see mismatch: the model's parameters come
+       from benches without mismatch, where the nulled summing-node error
+       is near zero.
+     - risks DNL on silicon
+     - The model, when built, takes each seed's halving ratios, summing
+       node error and dump charge from the seeded halving bench and prints
+       the worst DNL and INL.
+     - model (pending); halving bench prints the summing-node error
+   * - S2
+     - With CSR and CSS starting discharged in cycle 0, 32 columns push
+       38 pC into VCM, which settles only 2.3 time constants before VRST is
+       sampled.
+     - blocks transfer
+     - CSR and CSS are discharged in cycle 3 and track the next VRST from
+       cycle 4, so VCM has about 1 us to settle.
+     - transfer bench with the 31-column scene
+   * - S3
+     - Resetting CF during the null ties the OTA outputs to VCM through the
+       reset switches, so the auxiliary loop cannot null.
+     - blocks DNL on mismatch samples
+     - CF's reset switches stay open in cycle 0; the unity-gain connection
+       in cycle 1 resets CF.
+     - halving and offset benches over their samples
+   * - S4
+     - The noise sum weighs events by code-average factors; near code 341
+       the dump signs alternate and the noise reaches 1.09 LSB.
+     - risks the noise row
+     - The noise bench, when built, weighs each event by the dump-sign
+       sequence of each code, adds the release of CSR and CSS, and prints
+       the worst code.
+     - noise bench (pending)

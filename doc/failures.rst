@@ -1,0 +1,90 @@
+..
+   ---------------------------------------------------------------------------
+   failures.rst : design failures met while building esphal
+   ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. They are listed in the
+order they were met.
+
+1. Cosimulation stalled at the first time point
+-----------------------------------------------
+
+The sequencer's cosimulation wrapper first had one 55-bit output vector. The
+transient never left t = 0 once any bit from 8 to 31 of that vector toggled,
+and bits above 31 were never updated. The cause lies in ngspice's Icarus shim
+(ivlng) with wide vectors. The wrapper now has one 1-bit port for every
+signal, which Icarus maps by declaration order.
+
+2. No operating point for the whole macro
+-----------------------------------------
+
+The macro at full supply has capacitor plates with no DC path and metastable
+latches, so the operating point failed even after gmin and source stepping.
+Every transient of the macro now starts from a 200 ns supply ramp, with a
+1 TOhm shunt from each node (the simulator's rshunt option) for the floating
+plates, and the sequencer holds reset for 14 cycles while the bias, the
+common-mode loops and the null settle.
+
+3. Time reversal in the Icarus shim
+-----------------------------------
+
+With CLK, RST_N and the decision brought into Icarus through threshold
+bridges, ngspice rejected time steps after Icarus had already seen an edge,
+and the shim reported a time reversal. Icarus cannot step back. The sequencer
+is now clocked from a digital copy of CLK, and every analog input reaches it
+through a digital register clocked 20 ns after each rising edge, so Icarus
+sees inputs only at digital events. The decision is stable from about 2 ns
+after the strobe to the next strobe, so the register does not change what
+the sequencer decides.
+
+4. Transient too slow for continuous integration
+------------------------------------------------
+
+A first conversion took about 290 s of CPU. ngspice lowers the truncation
+tolerance to 1 whenever XSPICE devices are present, which tripled the number
+of time points. The benches now set xtrtol=7, the value ngspice uses without
+them, which cut the time by 1.6 at the same reltol of 1e-4.
+
+5. Transfer sign of the CDS capacitors
+--------------------------------------
+
+As first wired, CSR on the non-inverting summing node and CSS on the
+inverting one gave an output of -(VRST - VSIG) - 0.25 V, because charge
+taken from a summing node raises the opposite output. CSR now sits on the
+inverting node (snn) and CSS on the non-inverting one (snp), which gives
+(VRST - VSIG) - 0.25 V with the subtracting first dump.
+
+6. Pixel step frozen on CF
+--------------------------
+
+With the CF reset switches closed only in phase 1 of cycle 1, the pixel line
+was still settling (512 mV against 500 mV) when CF entered the loop, and the
+rest of its step was integrated on CF. The unity-gain connection now lasts
+through both phases of cycle 1 and opens after CSS's bottom plate, as the
+timing plan says.
+
+7. First conversion after reset reads high
+------------------------------------------
+
+At tt the first conversion after RST_N read about 3 LSB (1.5 mV) above the
+later ones, for the same input, in a steered run of seven conversions; the
+later conversions repeated within 0.05 LSB, dark row or bright. The cause is
+not found yet: the null, CAZ and the reference buses all start from their
+reset state in that conversion. Every steered run now converts and discards
+one conversion after the reset, and the cause stays open.
+
+8. Settling of the CDS transfer
+-------------------------------
+
+Three conversions at tt (100.5, 614.4 and 1007.5 LSB) read 1.4 LSB below the
+line through their end points at mid scale, and the summing nodes still held
+122 uV at the end of the first dump. In that dump the transfer current of
+CSR and CSS runs through the two bottom switches and the top-plate short in
+series, and the tops meet near 0.55 V, where a 1 um transmission gate is
+weakest, so the transfer settled with a time constant near 10 ns and a
+residue that depends on the input. The bottom switches were made 2 um/4 um
+and the top short 6 um/12 um; their charge lands on the tops or, for the
+bottom switches, is the same at every input.

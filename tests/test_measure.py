@@ -1,0 +1,205 @@
+# ---------------------------------------------------------------------------
+# test_measure.py : known answers for the project's own measurements
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from esphal import measure
+from esphal.measure import LSB, RecordError
+
+
+# ---------------------------------------------------------------------------
+# A plain non-restoring conversion, for known answers
+# ---------------------------------------------------------------------------
+
+def ideal_conversion(vin, gain=1.0, offset=0.0, comparator_offset=0.0):
+    """Code and last residue of an ideal integrating SAR with a gain and offsets."""
+    residue = gain * vin + offset - 0.25
+    code = 0
+    step = 0.125
+    for bit in range(9, -1, -1):
+        decision = residue + comparator_offset > 0
+        code |= int(decision) << bit
+        if bit:
+            residue += -step if decision else step
+            step /= 2
+    return code, residue
+
+
+def test_ideal_conversion_is_the_floor():
+    for vin in (0.3 * LSB, 16.5 * LSB, 511.2 * LSB, 1007.5 * LSB, 1023.7 * LSB):
+        assert ideal_conversion(vin)[0] == math.floor(vin / LSB)
+
+
+def test_unquantised_reads_the_input():
+    for vin in (16.5 * LSB, 700.25 * LSB, 1007.9 * LSB):
+        code, residue = ideal_conversion(vin)
+        assert measure.unquantised(code, residue) == pytest.approx(vin / LSB, abs=1e-9)
+
+
+def test_unquantised_rejects_garbled_records():
+    with pytest.raises(RecordError):
+        measure.unquantised(1024, 0.0)
+    with pytest.raises(RecordError):
+        measure.unquantised(12, float("nan"))
+    with pytest.raises(RecordError):
+        measure.unquantised(12, 0.01)
+
+
+def test_end_point_gain_of_a_pure_gain():
+    gain = 0.9995
+    readings = [measure.unquantised(*ideal_conversion(point * LSB, gain)) for point in (16.5, 1007.5)]
+    assert measure.end_point_gain(*readings, 16.5, 1007.5) == pytest.approx(gain, rel=1e-9)
+
+
+def test_end_point_gain_needs_low_first():
+    with pytest.raises(RecordError):
+        measure.end_point_gain(1007.5, 16.5, 1007.5, 16.5)
+
+
+def test_pure_gain_reads_zero_error():
+    # A gain the quantised metric got wrong: 1007 read back for 1008 at zero offset
+    gain = 0.9995
+    centres = [16, 136, 256, 384, 512, 640, 768, 888, 1008]
+    readings = [measure.unquantised(*ideal_conversion(point * LSB, gain)) for point in (16.5, 1007.5)]
+    measured_gain = measure.end_point_gain(*readings, 16.5, 1007.5)
+    codes = [ideal_conversion(vin, gain)[0] for vin in measure.centre_inputs(centres, measured_gain)]
+    assert measure.transfer_error(codes, centres) == 0
+
+
+def test_offset_of_six_tenths_reads_one():
+    centres = [16, 136, 256, 384, 512, 640, 768, 888, 1008]
+    offset = 0.6 * LSB
+    readings = [measure.unquantised(*ideal_conversion(point * LSB, offset=offset)) for point in (16.5, 1007.5)]
+    gain = measure.end_point_gain(*readings, 16.5, 1007.5)
+    codes = [ideal_conversion(vin, offset=offset)[0] for vin in measure.centre_inputs(centres, gain)]
+    assert measure.transfer_error(codes, centres) == 1
+
+
+def test_transfer_error_takes_the_worst_either_way():
+    assert measure.transfer_error([16, 138], [16, 136]) == 2
+    assert measure.transfer_error([14, 136], [16, 136]) == 2
+    assert measure.transfer_error([17, 136], [16, 136]) == 1
+
+
+def test_transfer_error_refuses_a_short_record():
+    with pytest.raises(RecordError):
+        measure.transfer_error([16], [16, 136])
+
+
+# ---------------------------------------------------------------------------
+# Halving
+# ---------------------------------------------------------------------------
+
+def test_exact_halving_has_no_error():
+    held = [0.25 / 2 ** k for k in range(6)]
+    assert measure.worst_ratio_error_pct(held) == pytest.approx(0, abs=1e-12)
+
+
+def test_ratio_error_sign_and_size():
+    held = [0.25, 0.125 * 1.001]
+    assert measure.ratio_errors_pct(held)[0] == pytest.approx(0.1)
+    held = [0.25, 0.125 * 0.999]
+    assert measure.ratio_errors_pct(held)[0] == pytest.approx(-0.1)
+
+
+def test_worst_ratio_error_in_either_order():
+    first_bad = [0.25, 0.125 * 1.002, 0.125 * 1.002 * 0.5005]
+    last_bad = [0.25, 0.125 * 1.0005, 0.125 * 1.0005 * 0.501]
+    assert measure.worst_ratio_error_pct(first_bad, steps=2) == pytest.approx(0.2)
+    assert measure.worst_ratio_error_pct(last_bad, steps=2) == pytest.approx(0.2)
+
+
+def test_halving_record_too_short_fails():
+    with pytest.raises(RecordError):
+        measure.worst_ratio_error_pct([0.25, 0.125])
+    with pytest.raises(RecordError):
+        measure.ratio_errors_pct([0.25, float("inf")])
+
+
+# ---------------------------------------------------------------------------
+# Loop stability
+# ---------------------------------------------------------------------------
+
+def two_pole_loop(dc_gain, first_pole, second_pole, frequency):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * first_pole)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequency = np.logspace(0, 11, 4000)
+    loop = two_pole_loop(1e4, 1e4, 1e8, frequency)
+    # crossover near 1e8 / 1.27: phase margin from the exact crossing
+    crossover = frequency[np.argmin(abs(abs(loop) - 1))]
+    expected = 180 - np.degrees(np.arctan(crossover / 1e4) + np.arctan(crossover / 1e8))
+    assert measure.phase_margin_deg(frequency, loop) == pytest.approx(expected, abs=0.5)
+    assert 45 < expected < 60
+
+
+def test_phase_margin_of_a_one_pole_loop_is_ninety():
+    frequency = np.logspace(0, 10, 2000)
+    loop = two_pole_loop(1e3, 1e3, 1e15, frequency)
+    assert measure.phase_margin_deg(frequency, loop) == pytest.approx(90, abs=0.5)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequency = np.logspace(0, 10, 200)
+    with pytest.raises(RecordError):
+        measure.phase_margin_deg(frequency, -two_pole_loop(1e3, 1e3, 1e8, frequency))
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(RecordError):
+        measure.phase_margin_deg(frequency, two_pole_loop(1e4, 1e4, 1e8, frequency))
+
+
+def test_dc_gain():
+    frequency = np.logspace(0, 10, 200)
+    assert measure.dc_gain_db(frequency, two_pole_loop(1e4, 1e4, 1e8, frequency)) == pytest.approx(80, abs=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 100001)
+    value = 1 - np.exp(-time / 1e-6)
+    # within 1 % after ln(100) time constants
+    assert measure.settle_time(time, value, 1.0, 0.01) == pytest.approx(1e-6 * np.log(100), rel=1e-3)
+
+
+def test_settle_time_counts_from_the_start():
+    time = np.linspace(0, 10e-6, 10001)
+    value = np.where(time < 2e-6, 0.0, 1 - np.exp(-(time - 2e-6) / 1e-6))
+    assert measure.settle_time(time, value, 1.0, 0.01, start=1e-6) == pytest.approx(1e-6 + 1e-6 * np.log(100), rel=2e-3)
+
+
+def test_settle_time_fails_when_never_settled():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(RecordError):
+        measure.settle_time(time, np.zeros_like(time), 1.0, 0.01)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def test_noise_adds_in_power():
+    events = [(3 * LSB / 10, 1.0), (4 * LSB / 10, 1.0)]
+    assert measure.input_noise_lsb(events) == pytest.approx(0.5)
+
+
+def test_noise_weight_scales_amplitude():
+    assert measure.input_noise_lsb([(LSB / 4, 2.0)]) == pytest.approx(0.5)
+
+
+def test_noise_refuses_garbled_events():
+    with pytest.raises(RecordError):
+        measure.input_noise_lsb([(float("nan"), 1.0)])
+    with pytest.raises(RecordError):
+        measure.input_noise_lsb([(-1e-6, 1.0)])
