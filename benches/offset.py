@@ -81,7 +81,7 @@ def main():
     # -- trim at 27 C and 1.2 V ----------------------------------------------------
     column = Column(setup, "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
     try:
-        setting = bisect_on_strobes(Strobes(column, 0))
+        setting = bisect_on_strobes(Strobes(column, column.count))
     finally:
         column.close()
     print(f"trim_setting = {setting}")
@@ -91,13 +91,14 @@ def main():
     for temp, supplies in CONDITIONS.items():
         column = Column(setup, f"residual{temp:+d}", trim_mode=True, temp=temp, vdd=supplies[0])
         try:
+            first = column.count
             for index, vdd in enumerate(supplies):
                 # a new supply gets six cycles to settle
                 if index:
-                    column.session.run_to(cycle_start(index, 0))
+                    column.session.run_to(cycle_start(first + index, 0))
                     column.session.alter("vlevel", vdd)
                     column.vdd = vdd
-                steps = steps_to_flip(Strobes(column, index, FIRST_STROBE + 3 * index), setting)
+                steps = steps_to_flip(Strobes(column, first + index, FIRST_STROBE + 3 * index), setting)
                 residual = steps * FINE_STEP / LSB
                 print(f"residual_{'m' if temp < 0 else 'p'}{abs(temp)}c_{round(vdd * 100)}_lsb = {residual:.3f}")
                 worst = max(worst, residual)

@@ -88,3 +88,44 @@ weakest, so the transfer settled with a time constant near 10 ns and a
 residue that depends on the input. The bottom switches were made 2 um/4 um
 and the top short 6 um/12 um; their charge lands on the tops or, for the
 bottom switches, is the same at every input.
+
+9. Summing-node error carried on B
+----------------------------------
+
+After the transfer fix, three conversions at tt still read 0.93 LSB below
+the line through their end points at mid scale. Halving runs at three
+inputs (0.05, 0.3 and 0.49 V) show why: the halving error of the later
+steps moves with the input (step 4 reads +0.017 % at 0.05 V and -0.086 % at
+0.49 V), and the summing nodes hold 22 to 75 uV at the end of each dump.
+With an OTA gain of about 74 dB the nodes sit at the output divided by the
+gain, and B keeps that voltage, with the dump's sign, into the next share,
+so A halves a slightly wrong charge. The fix is the OTA gain that the
+specification asks for, at least 80 dB; it is the next step for the
+integrator and stays open with the OTA gain row.
+
+10. Null leaves a large summing-node error on mismatch samples
+--------------------------------------------------------------
+
+On the first nine mismatch samples of the halving bench at tt the summing
+nodes held 43 to 334 uV at the end of a dump, against 22 uV without
+mismatch and about 11 uV in the budget, and the halving error reached 0.08
+to 0.58 %. The OTA's offset is therefore not nulled to the plan's level.
+The null circuit itself has not been probed on a mismatch sample yet: the
+auxiliary loop's settling in the 62 ns null phase, the 1/16 update and the
+charge of the null switches are the first suspects. It stays open with the
+halving ratio row.
+
+11. Offset moves with temperature and supply
+--------------------------------------------
+
+After a trim at 27 C and 1.2 V on each process, the nine codes at the other
+corners were offset by 4 LSB (ff_cold) to 45 LSB (ss_cold), and on every
+mismatch sample the residual offset at -20 C lay more than 8 trim steps
+away. CSR samples VRST against VCM, and CSS takes VSIG on the summing node,
+which in unity gain sits at the OTA's output common mode. The plan takes
+their difference as a constant offset that the trim removes, but the SC
+CMFB holds the output common mode only to a mirror-ratio error (down to
+-24 mV at ss_cold), and that error moves with temperature and supply. The
+fix is a common-mode loop without a static error (an integrating CMFB, or
+a replica that references CSR to the same common mode as CSS); it stays
+open with the transfer and residual offset rows.

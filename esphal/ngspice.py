@@ -52,7 +52,7 @@ class Setup:
     @classmethod
     def standalone(cls, folder, process="tt", vdd=1.2, temp=27.0, seed=0):
         """The same for a run outside signoff, from the committed netlists."""
-        folder = Path(folder)
+        folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         models = KIT / "libs.tech/ngspice/models"
         end = "_mismatch" if seed else ""

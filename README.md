@@ -25,7 +25,36 @@ netlists of the xschem cells, with junction areas and estimated wire loads)
 unless it says otherwise. No layout is drawn yet, so no figure is extracted,
 and the model is not built yet.
 
-RESULTS_TABLE
+The run named R1 is `signoff run signoff/esphal.toml` in a clean clone of
+commit 17a75cd with an empty HOME, with the offset bench of the next commit
+copied in, started on 2026-12-19 at 23:47 on this machine. The table gives
+the worst value over the row's corners or samples.
+
+| Row | Limit | Result | Where | Run | State |
+|---|---|---|---|---|---|
+| Transfer error, typical | at most 0.75 LSB | 1 LSB (1008 reads 1009, eight codes exact) | tt | R1, schematic | not met |
+| Transfer error, every corner | at most 2 LSB | 45 LSB | ss_cold (25 ss_hot, 8 ff_hot, 4 ff_cold, 1 tt) | R1, schematic | not met |
+| Model agreement | at most 1 LSB | model not built | | | not built |
+| OTA DC gain | at least 80 dB | 70.7 dB | ss_hot (74.9 at ff_cold) | R1, schematic | not met |
+| OTA phase margin | at least 60 deg | 73.0 deg | ff_hot | R1, schematic | met |
+| CMFB phase margin | at least 45 deg | 89.2 deg | ss_hot | R1, schematic | met |
+| Booster phase margin | at least 45 deg | 64.3 deg | ss_cold | R1, schematic | met |
+| Halving ratio | at most 0.1 % | 0.70 % | tt, worst of 20 samples (0.047 % without mismatch) | R1, schematic | not met |
+| Residual offset | at most 1.5 LSB | no figure (drift beyond the search) | tt, 8 samples | R1, schematic | not met |
+| Buffer phase margin | at least 45 deg | 45.7 deg | ff_cold | R1, schematic | met |
+| Start-up | at most 5 us | 1.29 us | ff_hot (1.16 at tt) | R1, schematic | met |
+| DNL, INL | 0.9 and 1.5 LSB | model not built | | | not built |
+| Noise at 80 C | at most 1 LSB | bench not built | | | not built |
+| Power | at most 1.1 mW | 0.756 mW | tt | R1, schematic | met |
+| Sequencer bench and flow | 0 failures, no violation, slack of 0 or more | not built | | | not built |
+
+The first cut converts at tt within one code. The misses have two causes,
+which the design failures document gives in full: the OTA's DC gain of about 74 dB
+leaves a summing-node error that B carries into the next share, and the
+offset trimmed at 27 C moves with the corner because the CMFB holds the
+output common mode only to a mirror-ratio error. A planted fault (the
+reference buffer's output capacitor drawn at a tenth of its side) is caught
+by the buffer phase margin row.
 
 Only a `SIGNOFF PASS` from `signoff run` signs the design off. A run that
 ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`, with its
@@ -57,7 +86,7 @@ benches through `signoff sim`, so its figures are the ones signed off.
 | `make setup` | installs the pinned Python packages and builds everything |
 | `make build` | netlists the xschem cells and compiles the sequencer for cosimulation |
 | `make test` | runs the unit tests of the measurements and the trim routine |
-| `make typical` | one column converts nine inputs across the range at tt and prints each code against its ideal code |
+| `make typical` | one column converts nine inputs across the range at tt and prints each code against its ideal code (about an hour) |
 | `make trim SEED=7` | trims one mismatch sample at 27 C and 1.2 V and prints the chosen code and the residual offset |
 | `make corners` | the transfer and block benches at every corner of their rows |
 | `make mismatch SEEDS=20` | the offset and halving benches over that many mismatch samples |
@@ -82,4 +111,16 @@ The layout follows one block per folder level.
 
 ## 5. Run time
 
-RUN_TIME
+A transistor-level conversion of the macro (about 600 PSP devices, the
+sequencer cosimulated) takes about 150 s of one thread at tt: the
+steered-transient diagnostic runs of this session converted at 100 to 110 s
+of CPU per microsecond of simulated time with no other load. The benches
+therefore run their conversions back to back in one transient each, with one
+reset and one discarded conversion per transient.
+
+Run R1 took 84 minutes in all, 83 of them in the specification check, on
+8 cores; other simulations shared the cores for its first half hour. The
+transfer bench at ss_cold was the longest path, because every transfer run
+holds two steered transients of about 20 conversions in all. That is well
+above the 30 minutes aimed at, and the conversion count of the transfer and
+offset benches is where time can be saved.
