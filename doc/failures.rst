@@ -7,7 +7,8 @@ Design failures
 ===============
 
 Each entry gives what failed, its cause and the fix. They are listed in the
-order they were met.
+order they were met. Every figure comes from the schematic netlists; the
+entries name their runs. Run R1 is the sign-off run named in the README.
 
 1. Cosimulation stalled at the first time point
 -----------------------------------------------
@@ -43,10 +44,11 @@ the sequencer decides.
 4. Transient too slow for continuous integration
 ------------------------------------------------
 
-A first conversion took about 290 s of CPU. ngspice lowers the truncation
-tolerance to 1 whenever XSPICE devices are present, which tripled the number
-of time points. The benches now set xtrtol=7, the value ngspice uses without
-them, which cut the time by 1.6 at the same reltol of 1e-4.
+A first conversion took about 290 s of CPU in a batch run of the macro at
+tt. ngspice lowers the truncation tolerance to 1 whenever XSPICE devices are
+present, which tripled the number of time points. The benches now set
+xtrtol=7, the value ngspice uses without them: the first 0.8 us of the same
+deck then took 80 s instead of 130 s at the same reltol of 1e-4.
 
 5. Transfer sign of the CDS capacitors
 --------------------------------------
@@ -70,7 +72,8 @@ timing plan says.
 ------------------------------------------
 
 At tt the first conversion after RST_N read about 3 LSB (1.5 mV) above the
-later ones, for the same input, in a steered run of seven conversions; the
+later ones, for the same input, in a steered diagnostic run of seven
+conversions; the
 later conversions repeated within 0.05 LSB, dark row or bright. The cause is
 not found yet: the null, CAZ and the reference buses all start from their
 reset state in that conversion. Every steered run now converts and discards
@@ -79,9 +82,10 @@ one conversion after the reset, and the cause stays open.
 8. Settling of the CDS transfer
 -------------------------------
 
-Three conversions at tt (100.5, 614.4 and 1007.5 LSB) read 1.4 LSB below the
-line through their end points at mid scale, and the summing nodes still held
-122 uV at the end of the first dump. In that dump the transfer current of
+In a steered diagnostic run at tt, three conversions (100.5, 614.4 and
+1007.5 LSB) read 1.4 LSB below the line through their end points at mid
+scale, and the halving bench at tt without mismatch showed 122 uV still on
+the summing nodes at the end of the first dump. In that dump the transfer current of
 CSR and CSS runs through the two bottom switches and the top-plate short in
 series, and the tops meet near 0.55 V, where a 1 um transmission gate is
 weakest, so the transfer settled with a time constant near 10 ns and a
@@ -92,9 +96,10 @@ bottom switches, is the same at every input.
 9. Summing-node error carried on B
 ----------------------------------
 
-After the transfer fix, three conversions at tt still read 0.93 LSB below
-the line through their end points at mid scale. Halving runs at three
-inputs (0.05, 0.3 and 0.49 V) show why: the halving error of the later
+After the transfer fix, the same steered diagnostic run still read 0.93
+LSB below the line through the end points at mid scale. Halving runs at tt
+without mismatch at three inputs (signoff sim with vin at 0.05, 0.3 and
+0.49 V) show why: the halving error of the later
 steps moves with the input (step 4 reads +0.017 % at 0.05 V and -0.086 % at
 0.49 V), and the summing nodes hold 22 to 75 uV at the end of each dump.
 With an OTA gain of about 74 dB the nodes sit at the output divided by the
@@ -106,10 +111,9 @@ integrator and stays open with the OTA gain row.
 10. Null leaves a large summing-node error on mismatch samples
 --------------------------------------------------------------
 
-On the first nine mismatch samples of the halving bench at tt the summing
-nodes held 43 to 334 uV at the end of a dump, against 22 uV without
-mismatch and about 11 uV in the budget, and the halving error reached 0.08
-to 0.58 %. The OTA's offset is therefore not nulled to the plan's level.
+On the 20 mismatch samples of the halving bench in run R1 the summing nodes
+held 32 to 334 uV at the end of a dump, against 22 uV without mismatch and
+about 11 uV in the budget, and the halving error reached 0.06 to 0.70 %. The OTA's offset is therefore not nulled to the plan's level.
 The null circuit itself has not been probed on a mismatch sample yet: the
 auxiliary loop's settling in the 62 ns null phase, the 1/16 update and the
 charge of the null switches are the first suspects. It stays open with the
@@ -118,10 +122,10 @@ halving ratio row.
 11. Offset moves with temperature and supply
 --------------------------------------------
 
-After a trim at 27 C and 1.2 V on each process, the nine codes at the other
-corners were offset by 4 LSB (ff_cold) to 45 LSB (ss_cold), and on every
-mismatch sample the residual offset at -20 C lay more than 8 trim steps
-away. CSR samples VRST against VCM, and CSS takes VSIG on the summing node,
+In run R1, after a trim at 27 C and 1.2 V on each process, the nine codes
+at the other corners were off by up to 4 LSB (ff_cold) to 45 LSB (ss_cold),
+and on every mismatch sample the residual offset at -20 C lay more than 8
+trim steps away. CSR samples VRST against VCM, and CSS takes VSIG on the summing node,
 which in unity gain sits at the OTA's output common mode. The plan takes
 their difference as a constant offset that the trim removes, but the SC
 CMFB holds the output common mode only to a mirror-ratio error (down to
