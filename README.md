@@ -73,7 +73,11 @@ make setup      # Python packages, leaf netlists and the sequencer
 make signoff    # tests, then signoff run and the pending list
 ```
 
-The test command alone is `make test`. Continuous integration runs
+The test command alone is `make test`. In a fresh clone of this session,
+`make trim SEED=7` chose the trim setting 24 (TRIM code 56) and printed a
+residual of 0.471 LSB at 27 C and 1.2 V; that figure counts one trim step
+as a fine step of 0.23 mV, while setting 24 lies in the coarse segment, so
+the true bound is nearer 1.7 LSB. Continuous integration runs
 `.ci/run`, which does the same from a clean clone.
 
 ## 3. Make targets
@@ -87,7 +91,7 @@ benches through `signoff sim`, so its figures are the ones signed off.
 | `make build` | netlists the xschem cells and compiles the sequencer for cosimulation |
 | `make test` | runs the unit tests of the measurements and the trim routine |
 | `make typical` | one column converts nine inputs across the range at tt and prints each code against its ideal code (about an hour) |
-| `make trim SEED=7` | trims one mismatch sample at 27 C and 1.2 V and prints the chosen code and the residual offset |
+| `make trim SEED=7` | trims one mismatch sample at 27 C and 1.2 V and prints the chosen code and the residual offset (about 30 minutes) |
 | `make corners` | the transfer and block benches at every corner of their rows |
 | `make mismatch SEEDS=20` | the offset and halving benches over that many mismatch samples |
 | `make signoff` | tests, then the whole sign-off run |
