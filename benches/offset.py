@@ -29,9 +29,10 @@ WIDEST = 8
 class Strobes:
     """Strobe by strobe through trim-mode conversions, the trim set before each."""
 
-    def __init__(self, column, conversion, cycle=FIRST_STROBE):
+    def __init__(self, column, conversion=None, cycle=FIRST_STROBE):
+        # conversions are counted from the reset, the discarded one included
         self.column = column
-        self.conversion = conversion
+        self.conversion = column.count if conversion is None else conversion
         self.cycle = cycle
 
     def reads_high(self, setting):
@@ -81,7 +82,7 @@ def main():
     # -- trim at 27 C and 1.2 V ----------------------------------------------------
     column = Column(setup, "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
     try:
-        setting = bisect_on_strobes(Strobes(column, column.count))
+        setting = bisect_on_strobes(Strobes(column))
     finally:
         column.close()
     print(f"trim_setting = {setting}")

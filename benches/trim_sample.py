@@ -32,7 +32,7 @@ def main():
 
     column = Column(setup, "residual", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
     try:
-        steps = steps_to_flip(Strobes(column, column.count), found.setting)
+        steps = steps_to_flip(Strobes(column), found.setting)
     finally:
         column.close()
     print(f"residual_lsb = {steps * FINE_STEP / LSB:.3f}")
