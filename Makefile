@@ -13,7 +13,7 @@ SEEDS    ?= 20
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl schematics test typical trim corners mismatch signoff clean
+.PHONY: all setup build netlists rtl test typical trim corners mismatch signoff clean
 
 all: build
 
@@ -34,10 +34,6 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
 netlists: $(NETLISTS)
-
-# The schematics are written by their cell scripts and committed.
-schematics:
-	for cell in $(CELLS); do $(PYTHON) cells/$$cell.py || exit 1; done
 
 # -- sequencer ---------------------------------------------------------------
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv

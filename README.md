@@ -95,7 +95,6 @@ benches through `signoff sim`, so its figures are the ones signed off.
 | `make corners` | the transfer and block benches at every corner of their rows |
 | `make mismatch SEEDS=20` | the offset and halving benches over that many mismatch samples |
 | `make signoff` | tests, then the whole sign-off run |
-| `make schematics` | rewrites the committed schematics from their cell scripts |
 
 ## 4. Repository
 
@@ -103,7 +102,7 @@ The layout follows one block per folder level.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | leaf cells: xschem schematics and the scripts that write them |
+| `cells/` | leaf cells: xschem schematics, the sources of every cell |
 | `spice/` | the column with its sequencer, the macro with its row load, the pixel model |
 | `rtl/` | the conversion sequencer and its cosimulation wrapper |
 | `benches/` | the sign-off benches and their scripts |
@@ -111,7 +110,6 @@ The layout follows one block per folder level.
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
 | `doc/` | design review and design failures |
-| `tools/` | the schematic writer used by the cell scripts |
 
 ## 5. Run time
 
