@@ -65,22 +65,22 @@ vpix   pix_src 0 0.80
 * AC on exactly one buffer input in each copy
 vp_cp  p_cp 0 0.725 ac 1
 vn_cp  n_cp 0 0.475
-vc_cp  c_cp 0 0.40
+vc_cp  c_cp 0 0.45
 vp_cn  p_cn 0 0.725
 vn_cn  n_cn 0 0.475 ac 1
-vc_cn  c_cn 0 0.40
+vc_cn  c_cn 0 0.45
 vp_up  p_up 0 0.725 ac 1
 vn_up  n_up 0 0.475
-vc_up  c_up 0 0.40
+vc_up  c_up 0 0.45
 vp_un  p_un 0 0.725
 vn_un  n_un 0 0.475 ac 1
-vc_un  c_un 0 0.40
+vc_un  c_un 0 0.45
 vp_cl  p_cl 0 0.725
 vn_cl  n_cl 0 0.475
-vc_cl  c_cl 0 0.40 ac 1
+vc_cl  c_cl 0 0.45 ac 1
 vp_ch  p_ch 0 0.725
 vn_ch  n_ch 0 0.475
-vc_ch  c_ch 0 0.40 ac 1
+vc_ch  c_ch 0 0.45 ac 1
 
 rp_cp  p_cp inp_cp 1k
 rn_cp  n_cp inn_cp 1k

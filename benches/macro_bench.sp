@@ -22,7 +22,7 @@ bbench   vbench    0  v = v(level) * v(ramp)
 iref     vbench    ibias     10u
 vrefp    refp_src  0  pwl(0 0 200n 0.725)
 vrefn    refn_src  0  pwl(0 0 200n 0.475)
-vcm      cm_src    0  pwl(0 0 200n 0.40)
+vcm      cm_src    0  pwl(0 0 200n 0.45)
 rrefp    refp_src  vrefp_in  1k
 rrefn    refn_src  vrefn_in  1k
 rcm      cm_src    vcm_in    1k

@@ -10,7 +10,7 @@
 *=======================================================================
 vdd      vdd       0  {vdd}
 vss      vss       0  0
-vcm      cm_src    0  0.40
+vcm      cm_src    0  0.45
 vrefp    refp_src  0  0.725
 vrefn    refn_src  0  0.475
 rcm      cm_src    vcm       1k

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from esphal.conversion import CYCLES, PERIOD  # noqa: E402
 from esphal.measure import RecordError, settle_time  # noqa: E402
 
-VCM = 0.40
+VCM = 0.45
 BAND = 0.01
 SUPPLY_CROSSING = 0.9
 
