@@ -2,12 +2,14 @@
 *-----------------------------------------------------------------------
 * macro_bench.sp : supplies, clock and pixels around the macro
 *-----------------------------------------------------------------------
-* Parameters: vin (VRST - VSIG), mode (1 for trim mode) and trim pins t0 to t5.
+* Parameters: vin (VRST - VSIG), mode (1 for trim mode), trim pins t0 to t5
+* and the reference inputs vrefp and vrefn.
 * vin and the trim pins are DC sources, so a steered run can alter them
 * between conversions. The reset lasts reset_cycles clock cycles, and cycle c
 * of conversion n starts at (reset_cycles - 0.5 + 12 n + c) 125 ns.
 
 .param vin=0 mode=0 t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 reset_cycles=14
+.param vrefp=0.725 vrefn=0.475
 .param first_cycle={(reset_cycles - 0.5) * 125n}
 
 *-- supplies, references and bias --------------------------------------
@@ -20,8 +22,8 @@ bvdd     vdd       0  v = v(level) * v(ramp)
 vss      vss       0  0
 bbench   vbench    0  v = v(level) * v(ramp)
 iref     vbench    ibias     10u
-vrefp    refp_src  0  pwl(0 0 200n 0.725)
-vrefn    refn_src  0  pwl(0 0 200n 0.475)
+vrefp    refp_src  0  pwl(0 0 200n {vrefp})
+vrefn    refn_src  0  pwl(0 0 200n {vrefn})
 vcm      cm_src    0  pwl(0 0 200n 0.45)
 rrefp    refp_src  vrefp_in  1k
 rrefn    refn_src  vrefn_in  1k

@@ -2,49 +2,48 @@
 # ---------------------------------------------------------------------------
 # offset.py : residual offset after a trim at 27 C, one sample
 # ---------------------------------------------------------------------------
-# The production routine decides each bisection step on whole trim-mode
-# conversions, and the transfer bench runs it as it is. Here the same
-# bisection decides each step on one strobe of a trim-mode conversion, which
-# in a noiseless transient gives the same setting at a sixth of the time:
-# every strobe of a trim-mode conversion sees the whole column offset.
+# The residual is read in volts. A trim-mode conversion gives the column's
+# residue at its last strobe, and a conversion with the references cut to
+# a sixteenth brackets the comparator's threshold between its strobes'
+# residues to LSB/16, so no trim step is counted.
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from esphal import trim
-from esphal.conversion import CYCLES, DECISION, Column, cycle_start
+from esphal import measure, trim
+from esphal.conversion import CYCLES, Column, cycle_start
 from esphal.measure import LSB, RecordError
 from esphal.ngspice import Setup
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
-FINE_STEP = 0.23e-3        # volts per trim setting near zero, from the comparator's trim table
-CONDITIONS = {-20: [1.08, 1.32], 80: [1.08, 1.32]}
+CONDITIONS = [(27, 1.2), (-20, 1.08), (-20, 1.32), (80, 1.08), (80, 1.32)]
 FIRST_STROBE = 3
-WIDEST = 8
+WALK = 4
+
+# Reduced reference: mid-scale sits at an input of one span
+SPAN = 0.25 / 16
+RESOLUTION_LSB = 0.1
 
 
 class Strobes:
-    """Strobe by strobe through trim-mode conversions, the trim set before each."""
+    """Strobe by strobe through a trim-mode conversion, the trim set before each."""
 
     def __init__(self, column, conversion=None, cycle=FIRST_STROBE):
-        # conversions are counted from the reset, the discarded one included
         self.column = column
         self.conversion = column.count if conversion is None else conversion
         self.cycle = cycle
 
     def reads_high(self, setting):
+        if self.cycle >= CYCLES:
+            raise RecordError("the strobe search ran past the conversion's last bit cycle")
         self.column.set_trim(setting)
         self.column.session.run_to(cycle_start(self.conversion, self.cycle) + 20e-9)
-        level = self.column.session.value(DECISION) / self.column.vdd
-        if 0.2 < level < 0.8:
-            raise RecordError(f"the decision reads {level:.2f} of the supply, neither 0 nor 1")
         self.cycle += 1
-        if self.cycle >= CYCLES:
-            self.conversion, self.cycle = self.conversion + 1, 0
-        return level > 0.5
+        return self.column.decision()
 
 
 def bisect_on_strobes(strobes):
@@ -61,51 +60,76 @@ def bisect_on_strobes(strobes):
     return high
 
 
-def steps_to_flip(strobes, setting):
-    """Trim steps from the trimmed setting to the sign change.
+def last_strobe_high(column, setting):
+    """One trim-mode conversion at a setting, decided on its last strobe."""
+    column.set_trim(setting)
+    return trim.last_decision(column.convert(0.0).code)
 
-    The residual offset lies within that many steps of zero.
+
+def trim_on_last_strobes(column):
+    """The lowest setting whose last strobe reads high.
+
+    The strobes of the first conversion find it to within a step or two,
+    because strobe j sees the offset less j e. Whole conversions then walk
+    to it, each decided on its last strobe as the production routine does.
     """
-    first = strobes.reads_high(setting)
-    for step in range(1, WIDEST):
-        current = setting - step if first else setting + step
-        if not trim.LOWEST <= current <= trim.HIGHEST:
-            break
-        if strobes.reads_high(current) != first:
-            return step
-    raise RecordError(f"the decision did not change within {WIDEST} trim steps")
+    setting = bisect_on_strobes(Strobes(column))
+    high = last_strobe_high(column, setting)
+    for _ in range(WALK):
+        neighbour = setting - 1 if high else setting + 1
+        if not trim.LOWEST <= neighbour <= trim.HIGHEST:
+            raise RecordError("the column offset is beyond the trim range")
+        neighbour_high = last_strobe_high(column, neighbour)
+        if high and not neighbour_high:
+            return setting
+        if neighbour_high and not high:
+            return neighbour
+        setting = neighbour
+    raise RecordError(f"the last strobe did not change within {WALK} steps of the strobe search")
+
+
+def residual(column, setting):
+    """Column offset in LSB at a trim setting, and its resolution.
+
+    The column starts in trim mode; its second conversion runs in normal
+    mode on the reduced reference.
+    """
+    column.set_trim(setting)
+    residue = column.convert(0.0, then=False).residue
+    _, residues, decisions = column.record(SPAN)
+    return measure.residual_offset_lsb(residue, measure.threshold_bracket(residues, decisions))
+
+
+def condition(setup, setting, temp, vdd):
+    name = f"residual_{'m' if temp < 0 else 'p'}{abs(temp)}c_{round(vdd * 100)}"
+    column = Column(setup.subfolder(name), name, trim_mode=True, temp=temp, vdd=vdd, span=SPAN)
+    try:
+        return name, residual(column, setting)
+    finally:
+        column.close()
 
 
 def main():
     setup = Setup.from_signoff()
 
     # -- trim at 27 C and 1.2 V ----------------------------------------------------
-    column = Column(setup, "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    column = Column(setup.subfolder("trim"), "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
     try:
-        setting = bisect_on_strobes(Strobes(column))
+        setting = trim_on_last_strobes(column)
     finally:
         column.close()
     print(f"trim_setting = {setting}")
 
-    # -- residual at each condition --------------------------------------------------
-    worst = 0.0
-    for temp, supplies in CONDITIONS.items():
-        column = Column(setup, f"residual{temp:+d}", trim_mode=True, temp=temp, vdd=supplies[0])
-        try:
-            first = column.count
-            for index, vdd in enumerate(supplies):
-                # a new supply gets six cycles to settle
-                if index:
-                    column.session.run_to(cycle_start(first + index, 0))
-                    column.session.alter("vlevel", vdd)
-                    column.vdd = vdd
-                steps = steps_to_flip(Strobes(column, first + index, FIRST_STROBE + 3 * index), setting)
-                residual = steps * FINE_STEP / LSB
-                print(f"residual_{'m' if temp < 0 else 'p'}{abs(temp)}c_{round(vdd * 100)}_lsb = {residual:.3f}")
-                worst = max(worst, residual)
-        finally:
-            column.close()
-    print(f"residual_lsb = {worst:.3f}")
+    # -- residual at each condition, side by side ------------------------------------
+    with concurrent.futures.ThreadPoolExecutor(len(CONDITIONS)) as pool:
+        runs = [pool.submit(condition, setup, setting, temp, vdd) for temp, vdd in CONDITIONS]
+        results = dict(run.result() for run in runs)
+    for name, (offset, resolution) in results.items():
+        print(f"{name}_lsb = {offset:.3f}")
+        if resolution > RESOLUTION_LSB / 2:
+            raise RecordError(f"{name}: the threshold bracket resolves only {2 * resolution:.3f} LSB")
+    print(f"resolution_lsb = {2 * max(resolution for _, resolution in results.values()):.3f}")
+    print(f"residual_lsb = {abs(measure.worst_magnitude([offset for offset, _ in results.values()])):.3f}")
 
 
 if __name__ == "__main__":

@@ -2,51 +2,75 @@
 # ---------------------------------------------------------------------------
 # transfer.py : nine-point transfer after trim and gain correction
 # ---------------------------------------------------------------------------
+# The trim at 27 C and the end points at the corner run side by side: an
+# unquantised reading is the last threshold plus the residue, which the
+# comparator's threshold does not enter, so the end points need no trim.
+# The nine centres then run in three transients side by side.
 
+import concurrent.futures
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from esphal import measure, trim
+from esphal import measure
 from esphal.conversion import Column, trim_column
 from esphal.ngspice import Setup
 
 END_POINTS = [16.5, 1007.5]
 
-# Full scale before each low input, so memory of the last conversion shows
-ORDER = [1008, 16, 888, 136, 768, 256, 640, 384, 512]
+# Full scale before a low input in the first group, so memory of the last
+# conversion shows
+GROUPS = [[1008, 16, 888], [136, 768, 256], [640, 384, 512]]
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
 
+def end_point_gain(setup):
+    column = Column(setup, "ends")
+    try:
+        ends = [column.convert(point * measure.LSB) for point in END_POINTS]
+    finally:
+        column.close()
+    readings = [measure.unquantised(result.code, result.residue) for result in ends]
+    return measure.end_point_gain(readings[0], readings[1], *END_POINTS)
+
+
+def convert_group(setup, name, setting, inputs):
+    column = Column(setup, name)
+    try:
+        column.set_trim(setting)
+        return [column.convert(vin).code for vin in inputs]
+    finally:
+        column.close()
+
+
 def main():
     setup = Setup.from_signoff()
 
-    # -- trim at 27 C and 1.2 V on this process --------------------------------
-    found = trim_column(setup, TRIM_TEMP, TRIM_VDD)
+    # -- trim at 27 C and 1.2 V on this process, end points at the corner -------------
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        trimming = pool.submit(trim_column, setup.subfolder("trim"), TRIM_TEMP, TRIM_VDD)
+        gain = pool.submit(end_point_gain, setup.subfolder("ends")).result()
+        found = trimming.result()
     print(f"trim_setting = {found.setting}")
     print(f"trim_code = {found.code}")
     if found.status != "trimmed":
         print(f"note: trim {found.status}, kept at the end setting", file=sys.stderr)
+    print(f"gain = {gain:.6f}")
 
-    # -- end points, then the nine centres at the corner ----------------------------
-    column = Column(setup, "transfer")
-    try:
-        column.set_trim(found.setting)
-        ends = [column.convert(point * measure.LSB) for point in END_POINTS]
-        readings = [measure.unquantised(result.code, result.residue) for result in ends]
-        gain = measure.end_point_gain(readings[0], readings[1], *END_POINTS)
-        print(f"gain = {gain:.6f}")
-        inputs = measure.centre_inputs(ORDER, gain)
-        codes = [column.convert(vin).code for vin in inputs]
-    finally:
-        column.close()
+    # -- the nine centres at the corner ---------------------------------------------
+    with concurrent.futures.ThreadPoolExecutor(len(GROUPS)) as pool:
+        runs = [pool.submit(convert_group, setup.subfolder(f"centres{index}"), f"centres{index}",
+                            found.setting, measure.centre_inputs(group, gain))
+                for index, group in enumerate(GROUPS)]
+        codes = [code for run in runs for code in run.result()]
+    order = [code for group in GROUPS for code in group]
 
-    for ideal, code in sorted(zip(ORDER, codes)):
+    for ideal, code in sorted(zip(order, codes)):
         print(f"code_at_{ideal} = {code}")
-    print(f"error_lsb = {measure.transfer_error(codes, ORDER)}")
+    print(f"error_lsb = {measure.transfer_error(codes, order)}")
 
 
 if __name__ == "__main__":

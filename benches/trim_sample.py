@@ -10,10 +10,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from esphal.conversion import Column, trim_column
-from esphal.measure import LSB
 from esphal.ngspice import Setup
 
-from offset import FINE_STEP, TRIM_TEMP, TRIM_VDD, Strobes, steps_to_flip
+from offset import SPAN, TRIM_TEMP, TRIM_VDD, residual
 
 
 def main():
@@ -30,12 +29,13 @@ def main():
     print(f"trim_setting = {found.setting}")
     print(f"trim_code = {found.code}")
 
-    column = Column(setup, "residual", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    column = Column(setup, "residual", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN)
     try:
-        steps = steps_to_flip(Strobes(column), found.setting)
+        offset, resolution = residual(column, found.setting)
     finally:
         column.close()
-    print(f"residual_lsb = {steps * FINE_STEP / LSB:.3f}")
+    print(f"residual_lsb = {offset:.3f}")
+    print(f"resolution_lsb = {2 * resolution:.3f}")
 
 
 if __name__ == "__main__":

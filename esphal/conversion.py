@@ -13,6 +13,10 @@ CYCLES = 12
 RESET_CYCLES = 8
 LONGEST = 64
 
+REFERENCE_MID = 0.6
+STROBES = range(3, CYCLES + 1)     # cycle 12 is the next conversion's cycle 0
+MODE_CHANGE = 10                   # before cycle 0's phase-1 enables are registered
+
 OUTP = "v(xdut.xcol.outp)"
 OUTN = "v(xdut.xcol.outn)"
 DECISION = "v(xdut.xcol.q)"
@@ -29,52 +33,95 @@ def cycle_start(conversion, cycle):
     return RESET_CYCLES * PERIOD - PERIOD / 2 + (CYCLES * conversion + cycle) * PERIOD
 
 
-def stimulus(trim_mode):
-    """The shared macro bench with this run's mode, read points and length."""
+def stimulus(trim_mode, span=None):
+    """The shared macro bench with this run's mode, references, read points and length.
+
+    span, where given, replaces VREFP - VREFN about the same mid-point.
+    """
+    references = ""
+    if span is not None:
+        references = f" vrefp={REFERENCE_MID + span / 2:.9g} vrefn={REFERENCE_MID - span / 2:.9g}"
     return "\n".join([
         f".include {ngspice.ROOT / 'benches/macro_bench.sp'}",
-        f".param mode={int(trim_mode)} first_cycle={cycle_start(0, 0):.6g}",
+        f".param mode={int(trim_mode)} first_cycle={cycle_start(0, 0):.6g}{references}",
         f".save v(code) {OUTP} {OUTN} {DECISION}",
         f".tran 1n {cycle_start(LONGEST, 0):.6g}",
     ])
 
 
 class Column:
-    """One column of the macro converting back to back in a single transient.
+    """One column of the macro converting back to back in a single transient."""
 
-    The first conversion after reset reads about 3 LSB high at tt (its null
-    and references start from the reset state), so it is converted and
-    discarded before any conversion is handed out.
-    """
-
-    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, warm=1):
+    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, span=None):
         self.vdd = setup.vdd if vdd is None else vdd
-        text = ngspice.deck(setup, name, stimulus(trim_mode), temp, vdd)
+        text = ngspice.deck(setup, name, stimulus(trim_mode, span), temp, vdd)
         self.session = Session(setup, name, text, minutes)
         self.count = 0
-        for _ in range(warm):
-            self.convert(0.0)
+        self.next_mode = None
 
     def set_trim(self, setting):
         """Takes effect from the next conversion's first strobe."""
         for bit, level in enumerate(trim.pins(setting)):
             self.session.alter(f"vt{bit}", self.vdd if level else 0)
 
-    def convert(self, vin):
-        """Convert one differential input (VRST - VSIG) and read its code and last residue."""
+    def _start(self, vin, then):
         if self.count >= LONGEST - 1:
             raise RecordError("more conversions than the transient holds")
         self.session.alter("vvin", vin)
+        self.next_mode = then
+
+    def _mode_change(self):
+        """TRIM_MODE for the next conversion.
+
+        The sequencer registers cycle 0's phase-1 enables in cycle 11 of the
+        conversion before, so the pin moves in cycle 10 of the running one.
+        """
+        if self.next_mode is not None:
+            self.session.run_to(cycle_start(self.count, MODE_CHANGE) + 40e-9)
+            self.session.alter("vmode", self.vdd if self.next_mode else 0)
+            self.next_mode = None
+
+    def _finish(self):
         after = cycle_start(self.count + 1, 0)
-        self.session.run_to(after - 1.5e-9)
-        residue = self.session.value(f"{OUTP} - {OUTN}")
         self.session.run_to(after + 0.8 * PERIOD)
         level = self.session.value("v(code)")
         code = round(level)
         if abs(level - code) > 0.05 or not 0 <= code <= FULL_SCALE_CODE:
             raise RecordError(f"conversion {self.count} read {level:.3f}, not a code")
         self.count += 1
-        return Result(code, residue)
+        return code
+
+    def convert(self, vin, then=None):
+        """Convert one differential input (VRST - VSIG) and read its code and last residue.
+
+        then, where given, is TRIM_MODE for the conversion that follows.
+        """
+        self._start(vin, then)
+        self._mode_change()
+        self.session.run_to(cycle_start(self.count + 1, 0) - 1.5e-9)
+        residue = self.session.value(f"{OUTP} - {OUTN}")
+        return Result(self._finish(), residue)
+
+    def record(self, vin, then=None):
+        """Convert one input and read the residue before, and the decision after, each strobe."""
+        self._start(vin, then)
+        residues, decisions = [], []
+        for cycle in STROBES:
+            moment = cycle_start(self.count, cycle)
+            self.session.run_to(moment - 1.5e-9)
+            residues.append(self.session.value(f"{OUTP} - {OUTN}"))
+            self.session.run_to(moment + 20e-9)
+            decisions.append(self.decision())
+            if cycle == MODE_CHANGE:
+                self._mode_change()
+        return Result(self._finish(), residues[-1]), residues, decisions
+
+    def decision(self):
+        """The comparator's SR latch, read as high or low."""
+        level = self.session.value(DECISION) / self.vdd
+        if 0.2 < level < 0.8:
+            raise RecordError(f"the decision reads {level:.2f} of the supply, neither 0 nor 1")
+        return level > 0.5
 
     def close(self):
         self.session.close()

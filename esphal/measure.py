@@ -71,6 +71,51 @@ def transfer_error(measured, ideal):
 
 
 # ---------------------------------------------------------------------------
+# Residual offset
+# ---------------------------------------------------------------------------
+
+def threshold_bracket(residues, decisions):
+    """The comparator's threshold, in volts of residue, bracketed by a conversion's strobes.
+
+    Each strobe that read high saw a residue above the threshold and each
+    that read low one below it, so the threshold lies between the highest
+    low reading and the lowest high one.
+    """
+    values = _finite(residues, "residues")
+    if len(decisions) != values.size:
+        raise RecordError(f"{values.size} residues against {len(decisions)} decisions")
+    if any(decision not in (True, False) for decision in decisions):
+        raise RecordError("a decision is neither high nor low")
+    high = [value for value, decision in zip(values, decisions) if decision]
+    low = [value for value, decision in zip(values, decisions) if not decision]
+    if not high or not low:
+        raise RecordError("every strobe read the same way: the threshold is outside the record")
+    bottom, top = max(low), min(high)
+    if bottom >= top:
+        raise RecordError(f"a strobe read low at {bottom:.3e} V and another high at {top:.3e} V")
+    return bottom, top
+
+
+def residual_offset_lsb(residue, bracket, lsb=LSB):
+    """Column offset in LSB and its resolution, from the trim-mode residue at the last strobe.
+
+    A positive offset reads high: the residue lies above the comparator's
+    threshold. The resolution is half the bracket's width.
+    """
+    residue = float(_finite([residue], "residue")[0])
+    bottom, top = (float(value) for value in _finite(bracket, "bracket"))
+    if bottom >= top:
+        raise RecordError("the bracket is empty or reversed")
+    return (residue - (bottom + top) / 2) / lsb, (top - bottom) / 2 / lsb
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    array = _finite(values, "values")
+    return float(array[np.argmax(np.abs(array))])
+
+
+# ---------------------------------------------------------------------------
 # Halving
 # ---------------------------------------------------------------------------
 

@@ -5,6 +5,7 @@
 import dataclasses
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -48,6 +49,15 @@ class Setup:
                        int(os.environ.get("SIGNOFF_SEED") or 0))
         except KeyError as missing:
             raise SimulationError(f"not started by signoff: {missing} is not set") from None
+
+    def subfolder(self, name):
+        """The same conditions in a run folder of its own, for a run beside others."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        settings = self.folder / ".spiceinit"
+        if settings.exists():
+            shutil.copyfile(settings, folder / ".spiceinit")
+        return dataclasses.replace(self, folder=folder)
 
     @classmethod
     def standalone(cls, folder, process="tt", vdd=1.2, temp=27.0, seed=0):

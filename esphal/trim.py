@@ -22,19 +22,25 @@ def pins(setting):
     return bits + [1 if setting > 0 else 0]
 
 
+def last_decision(code):
+    """The decision of the last strobe, which is the code's LSB: True where it read high."""
+    if not isinstance(code, int) or not 0 <= code <= FULL_SCALE_CODE:
+        raise RecordError(f"trim-mode code {code!r} is not a 10-bit code")
+    return bool(code & 1)
+
+
 def reads_high(codes):
     """Majority vote of trim-mode conversions: True where the offset reads positive.
 
-    In trim mode every strobe sees the same offset, so a clean conversion is
-    0 or full scale. A conversion in between is taken by its first decision.
+    Each conversion counts by its last strobe alone. With a summing-node
+    error e, strobe j of a trim-mode conversion sees the offset less j e, so
+    near the trimmed point a code such as 960 or 63 is neither 0 nor full
+    scale, and only the last strobe sees the offset at which the residual is
+    read.
     """
     if not codes:
         raise RecordError("no conversion in this trim step")
-    votes = 0
-    for code in codes:
-        if not isinstance(code, int) or not 0 <= code <= FULL_SCALE_CODE:
-            raise RecordError(f"trim-mode code {code!r} is not a 10-bit code")
-        votes += 1 if code >= 512 else -1
+    votes = sum(1 if last_decision(code) else -1 for code in codes)
     if votes == 0:
         raise RecordError(f"a tie in {len(codes)} conversions: use an odd count")
     return votes > 0

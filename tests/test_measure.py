@@ -94,6 +94,79 @@ def test_transfer_error_refuses_a_short_record():
 # Halving
 # ---------------------------------------------------------------------------
 
+# ---------------------------------------------------------------------------
+# Residual offset
+# ---------------------------------------------------------------------------
+
+def strobe_record(vin, threshold, span, offset=0.0):
+    """Residue before and decision of each strobe of an ideal conversion with a small reference."""
+    residue = vin + offset - span
+    step = span / 2
+    residues, decisions = [], []
+    for _ in range(10):
+        decision = residue > threshold
+        residues.append(residue)
+        decisions.append(decision)
+        residue += -step if decision else step
+        step /= 2
+    return residues, decisions
+
+
+def test_threshold_bracket_holds_the_threshold_tightly():
+    span = 0.25 / 16
+    for threshold in (0.37e-3, -0.21e-3, 0.0):
+        bottom, top = measure.threshold_bracket(*strobe_record(span, threshold, span))
+        assert bottom < threshold < top or bottom <= threshold <= top
+        assert top - bottom <= 2 * span / 2 ** 9 + 1e-15
+
+
+def test_threshold_bracket_is_not_swapped():
+    bottom, top = measure.threshold_bracket([1e-3, -1e-3], [True, False])
+    assert (bottom, top) == (-1e-3, 1e-3)
+    with pytest.raises(RecordError):
+        measure.threshold_bracket([1e-3, -1e-3], [False, True])
+
+
+def test_threshold_bracket_refuses_garbled_records():
+    with pytest.raises(RecordError):
+        measure.threshold_bracket([1e-3, 2e-3], [True, True])
+    with pytest.raises(RecordError):
+        measure.threshold_bracket([1e-3], [True, False])
+    with pytest.raises(RecordError):
+        measure.threshold_bracket([], [])
+    with pytest.raises(RecordError):
+        measure.threshold_bracket([1e-3, float("nan")], [True, False])
+    with pytest.raises(RecordError):
+        measure.threshold_bracket([1e-3, -1e-3], [1.0, None])
+
+
+def test_residual_offset_of_a_known_column():
+    # residue 0.3 mV above a threshold of -0.1 mV: 0.4 mV, 0.8192 LSB, reading high
+    span = 0.25 / 16
+    bracket = measure.threshold_bracket(*strobe_record(span, -0.1e-3, span))
+    offset, resolution = measure.residual_offset_lsb(0.2e-3, bracket)
+    assert offset == pytest.approx(0.3e-3 / LSB, abs=resolution + 1e-9)
+    assert resolution < 0.05
+    below, _ = measure.residual_offset_lsb(-0.4e-3, bracket)
+    assert below == pytest.approx(-0.3e-3 / LSB, abs=0.05)
+
+
+def test_residual_offset_refuses_a_reversed_bracket():
+    with pytest.raises(RecordError):
+        measure.residual_offset_lsb(0.0, (1e-4, -1e-4))
+    with pytest.raises(RecordError):
+        measure.residual_offset_lsb(float("inf"), (-1e-4, 1e-4))
+
+
+def test_worst_magnitude_in_either_order():
+    assert measure.worst_magnitude([0.4, -1.2, 0.9]) == -1.2
+    assert measure.worst_magnitude([0.9, -1.2, 0.4]) == -1.2
+    assert measure.worst_magnitude([-0.3, 0.7]) == 0.7
+    assert measure.worst_magnitude([0.7, -0.3]) == 0.7
+    with pytest.raises(RecordError):
+        measure.worst_magnitude([])
+
+
 def test_exact_halving_has_no_error():
     held = [0.25 / 2 ** k for k in range(6)]
     assert measure.worst_ratio_error_pct(held) == pytest.approx(0, abs=1e-12)

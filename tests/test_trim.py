@@ -81,6 +81,31 @@ def test_garbled_or_missing_records_fail():
         trim.bisect(lambda setting, count: ["1023"] * count, count=1)
 
 
+def test_mixed_codes_count_by_their_last_strobe():
+    # 960 read high on its first four strobes and low on the last; 63 the reverse
+    assert trim.reads_high([960]) is False
+    assert trim.reads_high([63]) is True
+    assert trim.reads_high([960, 63, 63]) is True
+    assert trim.reads_high([63, 960, 960]) is False
+
+
+def test_trim_follows_the_last_strobe_when_the_strobes_disagree():
+    # strobe j sees the offset less j e: with e = 0.1 mV the early strobes
+    # read high over nine settings where the last one reads low
+    error = 0.1
+
+    def convert(setting, count):
+        codes = []
+        for _ in range(count):
+            bits = [1 if 0.5 + setting * STEP - j * error > 0 else 0 for j in range(10)]
+            codes.append(sum(bit << (9 - j) for j, bit in enumerate(bits)))
+        return codes
+
+    found = trim.bisect(convert, count=1)
+    last = 0.5 + found.setting * STEP - 9 * error
+    assert 0 < last <= STEP + 1e-12
+
+
 def test_an_even_tie_fails():
     with pytest.raises(RecordError):
         trim.reads_high([0, 1023])
