@@ -46,8 +46,11 @@ rtl: $(SEQUENCER)
 test:
 	$(PYTHON) -m pytest -q
 
+# The transfer bench runs its trim, end points and centres side by side.
 typical: build
-	signoff sim $(CONFIG) transfer --corner tt
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) transfer --corner tt || exit 1; \
+	echo "make typical: $$(( $$(date +%s) - start )) s wall time"
 
 trim: build
 	$(PYTHON) benches/trim_sample.py --seed $(SEED)
@@ -56,7 +59,7 @@ corners: build
 	signoff sim $(CONFIG) transfer ota buffer startup power
 
 mismatch: build
-	signoff sim $(CONFIG) offset halving --samples $(SEEDS)
+	signoff sim $(CONFIG) offset halving transfer --samples $(SEEDS)
 
 signoff: build test
 	signoff run $(CONFIG)

@@ -8,6 +8,7 @@ import numpy as np
 
 LSB = 0.25 / 512
 FULL_SCALE_CODE = 1023
+BOLTZMANN = 1.380649e-23
 
 
 class RecordError(ValueError):
@@ -209,6 +210,43 @@ def settle_time(time, value, final, tolerance, start=0.0):
 # ---------------------------------------------------------------------------
 # Noise
 # ---------------------------------------------------------------------------
+
+DUMPS = 10
+
+
+def dump_signs(code):
+    """Sign of each of the ten dumps that convert a code, -1 for a subtraction.
+
+    The first dump always subtracts; the strobes that give bits 9 to 1 set
+    the sign of the dump after each, a high decision subtracting.
+    """
+    if not isinstance(code, (int, np.integer)) or not 0 <= code <= FULL_SCALE_CODE:
+        raise RecordError(f"code {code!r} is not a 10-bit code")
+    return [-1] + [-1 if (code >> bit) & 1 else 1 for bit in range(9, 0, -1)]
+
+
+def carried(signs, start, sign=1):
+    """Gain of a voltage left on A or B before dump start, as it halves through the shares."""
+    return sum(sign * signs[k] * 0.5 ** (k - start + 1) for k in range(start, len(signs)))
+
+
+def event_weights(signs, released=1.0):
+    """Gain from each noise event of one half circuit to the last comparison.
+
+    The reference on A and the residue of B's clear halve into every dump.
+    A share leaves +q on A and -q on B: B dumps its part at once and A
+    carries its part on. A dump freezes the summing-node voltage on B, so
+    the output loses it once (and once more for each capacitor released
+    with B, CSR and CSS counted as released with the first dump) while B
+    carries it into the later dumps with their signs.
+    """
+    if len(signs) != DUMPS or any(sign not in (-1, 1) for sign in signs):
+        raise RecordError(f"dump signs {signs!r} are not ten signs")
+    reference = carried(signs, 0)
+    shares = [-signs[k] + carried(signs, k + 1) for k in range(DUMPS)]
+    dumps = [-(1 + (released if k == 0 else 0)) + carried(signs, k + 1, signs[k]) for k in range(DUMPS)]
+    return {"reference": reference, "shares": shares, "dumps": dumps}
+
 
 def input_noise_lsb(events, comparator_rms=0.0, lsb=LSB):
     """Input-referred rms noise in LSB from kT/C-like events.

@@ -262,6 +262,41 @@ def test_settle_time_fails_when_never_settled():
 # Noise
 # ---------------------------------------------------------------------------
 
+def test_dump_signs_follow_the_bits():
+    assert measure.dump_signs(0) == [-1] + [1] * 9
+    assert measure.dump_signs(1023) == [-1] * 10
+    assert measure.dump_signs(512) == [-1, -1] + [1] * 8
+    assert measure.dump_signs(1) == [-1] + [1] * 9
+    with pytest.raises(RecordError):
+        measure.dump_signs(1024)
+    with pytest.raises(RecordError):
+        measure.dump_signs("5")
+
+
+def test_event_weights_of_a_run_of_subtractions():
+    weights = measure.event_weights([-1] * 10)
+    assert weights["reference"] == pytest.approx(-(1 - 2 ** -10))
+    assert weights["shares"][9] == pytest.approx(1.0)
+    assert weights["shares"][0] == pytest.approx(2 ** -9)
+    assert weights["dumps"][9] == pytest.approx(-1.0)
+    assert weights["dumps"][1] == pytest.approx(-(2 ** -8))
+    assert weights["dumps"][0] == pytest.approx(-1 - 2 ** -9)
+
+
+def test_event_weights_grow_when_the_signs_alternate():
+    same = measure.event_weights([-1] * 10)
+    alternate = measure.event_weights([-1, 1] * 5)
+    assert abs(alternate["dumps"][4]) > 1.9 * abs(same["dumps"][4]) + 1.0
+    assert alternate["reference"] == pytest.approx(sum((-1) ** (k + 1) * 2 ** -(k + 1) for k in range(10)))
+
+
+def test_event_weights_refuse_garbled_signs():
+    with pytest.raises(RecordError):
+        measure.event_weights([-1] * 9)
+    with pytest.raises(RecordError):
+        measure.event_weights([-1] * 9 + [0])
+
+
 def test_noise_adds_in_power():
     events = [(3 * LSB / 10, 1.0), (4 * LSB / 10, 1.0)]
     assert measure.input_noise_lsb(events) == pytest.approx(0.5)
