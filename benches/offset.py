@@ -20,7 +20,7 @@ from esphal.ngspice import Setup
 
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
-CONDITIONS = [(27, 1.2), (-20, 1.08), (-20, 1.32), (80, 1.08), (80, 1.32)]
+CONDITIONS = [(-20, 1.08), (-20, 1.32), (80, 1.08), (80, 1.32)]
 FIRST_STROBE = 3
 WALK = 4
 
@@ -112,10 +112,11 @@ def condition(setup, setting, temp, vdd):
 def main():
     setup = Setup.from_signoff()
 
-    # -- trim at 27 C and 1.2 V ----------------------------------------------------
-    column = Column(setup.subfolder("trim"), "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    # -- trim at 27 C and 1.2 V, and the residual there ---------------------------
+    column = Column(setup.subfolder("trim"), "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN)
     try:
         setting = trim_on_last_strobes(column)
+        results = {"residual_p27c_120": residual(column, setting)}
     finally:
         column.close()
     print(f"trim_setting = {setting}")
@@ -123,7 +124,7 @@ def main():
     # -- residual at each condition, side by side ------------------------------------
     with concurrent.futures.ThreadPoolExecutor(len(CONDITIONS)) as pool:
         runs = [pool.submit(condition, setup, setting, temp, vdd) for temp, vdd in CONDITIONS]
-        results = dict(run.result() for run in runs)
+        results.update(run.result() for run in runs)
     for name, (offset, resolution) in results.items():
         print(f"{name}_lsb = {offset:.3f}")
         if resolution > RESOLUTION_LSB / 2:
