@@ -24,6 +24,12 @@ CONDITIONS = [(-20, 1.08), (-20, 1.32), (80, 1.08), (80, 1.32)]
 FIRST_STROBE = 3
 WALK = 4
 
+# The VRST sample, read as CSR's bottom plate leaves the summing node at the
+# end of cycle 0, against the output common mode that it is taken on
+SAMPLE_PROBES = ["v(xdut.xcol.xint.csr_top)", "v(pix_src)", "v(xdut.vcm)"]
+SAMPLE = (1, {"line": "v(xdut.xcol.xint.csr_top) - v(pix_src)",
+              "common_mode": "(v(xdut.xcol.outp) + v(xdut.xcol.outn)) / 2 - v(xdut.vcm)"})
+
 # Reduced reference: mid-scale sits at an input of one span
 SPAN = 0.25 / 16
 RESOLUTION_LSB = 0.1
@@ -95,14 +101,16 @@ def residual(column, setting):
     mode on the reduced reference.
     """
     column.set_trim(setting)
-    residue = column.convert(0.0, then=False).residue
+    sample = column.convert(0.0, then=False, peek=SAMPLE)
     _, residues, decisions = column.record(SPAN)
-    return measure.residual_offset_lsb(residue, measure.threshold_bracket(residues, decisions))
+    offset, resolution = measure.residual_offset_lsb(sample.residue, measure.threshold_bracket(residues, decisions))
+    return offset, resolution, sample.probes
 
 
 def condition(setup, setting, temp, vdd):
     name = f"residual_{'m' if temp < 0 else 'p'}{abs(temp)}c_{round(vdd * 100)}"
-    column = Column(setup.subfolder(name), name, trim_mode=True, temp=temp, vdd=vdd, span=SPAN)
+    column = Column(setup.subfolder(name), name, trim_mode=True, temp=temp, vdd=vdd, span=SPAN,
+                    probes=SAMPLE_PROBES)
     try:
         return name, residual(column, setting)
     finally:
@@ -113,7 +121,8 @@ def main():
     setup = Setup.from_signoff()
 
     # -- trim at 27 C and 1.2 V, and the residual there ---------------------------
-    column = Column(setup.subfolder("trim"), "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN)
+    column = Column(setup.subfolder("trim"), "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN,
+                    probes=SAMPLE_PROBES)
     try:
         setting = trim_on_last_strobes(column)
         results = {"residual_p27c_120": residual(column, setting)}
@@ -125,12 +134,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(len(CONDITIONS)) as pool:
         runs = [pool.submit(condition, setup, setting, temp, vdd) for temp, vdd in CONDITIONS]
         results.update(run.result() for run in runs)
-    for name, (offset, resolution) in results.items():
+    for name, (offset, resolution, sample) in results.items():
         print(f"{name}_lsb = {offset:.3f}")
+        print(f"{name}_cm_error_mv = {sample['common_mode'] * 1e3:.2f}")
+        print(f"{name}_vrst_error_uv = {sample['line'] * 1e6:.1f}")
         if resolution > RESOLUTION_LSB / 2:
             raise RecordError(f"{name}: the threshold bracket resolves only {2 * resolution:.3f} LSB")
-    print(f"resolution_lsb = {2 * max(resolution for _, resolution in results.values()):.3f}")
-    print(f"residual_lsb = {abs(measure.worst_magnitude([offset for offset, _ in results.values()])):.3f}")
+    print(f"resolution_lsb = {2 * max(result[1] for result in results.values()):.3f}")
+    print(f"residual_lsb = {abs(measure.worst_magnitude([result[0] for result in results.values()])):.3f}")
 
 
 if __name__ == "__main__":

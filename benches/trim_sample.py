@@ -31,7 +31,7 @@ def main():
 
     column = Column(setup, "residual", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN)
     try:
-        offset, resolution = residual(column, found.setting)
+        offset, resolution, _ = residual(column, found.setting)
     finally:
         column.close()
     print(f"residual_lsb = {offset:.3f}")

@@ -203,3 +203,122 @@ were entered as below.
        sequence of each code, adds the release of CSR and CSS, and prints
        the worst code.
      - noise bench (pending)
+
+3. Findings on the first transistor cut
+---------------------------------------
+
+The first cut converted at tt within one code, and its netlists, operating
+points and runs were then reviewed. Thirteen findings came back. They are
+entered as below, with the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The NMOS half sets the OTA gain: the sink sat 0.06 V above
+       saturation and the NMOS booster gained 26 dB, so the gain was 73.6 dB
+       at rest at tt and lower at the output's low extreme.
+     - blocks the OTA gain, typical transfer and halving rows
+     - Common mode at 0.45 V, sink and cascode with margin at the low
+       extreme at ss_cold, stronger NMOS boosters; the gain is read at rest
+       and at VCM +/- 0.125 V per side.
+     - ota bench at every corner (dc_gain_db is the worst of the networks
+       at rest and at both extremes)
+   * - T2
+     - The null loop was closed only in phase 1 during reset, so eight
+       reset cycles left about 7 % of the null voltage: 160 to 330 uV on
+       the summing nodes of mismatch samples, and a first conversion that
+       read high.
+     - blocks halving, residual offset and DNL on mismatch samples
+     - The null loop stays closed through both phases during reset, for at
+       least eight time constants at the slowest corner; the first
+       conversion after reset is converted and used.
+     - halving bench on its first conversion, over 20 samples; every
+       steered bench converts from the reset without a discarded conversion
+   * - T3
+     - CSR sampled VRST against VCM and CSS sampled VSIG against the OTA's
+       output common mode, so the trimmed offset moved by 4 to 45 LSB
+       across corners.
+     - blocks the every-corner transfer and residual offset rows
+     - CSR samples VRST on its own summing node with the OTA in unity gain
+       in phase 2 of cycle 0, so both samples share the common mode.
+     - transfer bench at every corner; offset bench over 8 samples
+   * - T4
+     - Continuous integration took 40 to 84 minutes before any layout, most
+       of it the serial chain of the transfer bench.
+     - risks every landing
+     - The transfer bench runs its trim and end points side by side and
+       its nine centres in three transients; the offset bench runs its
+       conditions side by side; reltol 1e-3 was tried against 1e-4 and
+       kept out (slower and 0.1 LSB off in a residue).
+     - run times in the README, from the rehearsal of the whole CI
+   * - T5
+     - The leaf schematics were written by scripts through a schematic
+       writer.
+     - makes the schematic something other than the source
+     - The scripts and the writer are removed; the xschem files are the
+       sources.
+     - the tree (cells/ holds only schematics and symbols)
+   * - T6
+     - The residual offset counted trim steps at the fine size, so it
+       resolved 0.47 LSB and understated coarse settings.
+     - makes the residual offset row unreliable
+     - The residual is read in volts: the trim-mode residue at the last
+       strobe against the comparator's threshold, which a conversion on a
+       reference cut to a sixteenth brackets between its strobes' residues
+       to LSB/16.
+     - offset bench (resolution_lsb printed, 0.1 LSB required);
+       tests/test_measure.py for the bracket and the offset
+   * - T7
+     - The README's commands ran the whole sign-off, and make typical took
+       about an hour.
+     - user friendliness
+     - The README's two commands are the set-up with make typical, and the
+       tests; make typical runs its transients side by side and prints its
+       wall time.
+     - README
+   * - T8
+     - Moving CSR's bottom plate onto the summing node kicks the pixel
+       line, which keeps 0.024 of the common-mode error in the VRST sample.
+     - blocks the residual offset row
+     - CSS's top leaves the line during phase 2 of cycle 0.
+     - offset bench prints the VRST sample's error against the common-mode
+       error at each condition
+   * - T9
+     - Weak-inversion sinks would raise the noise factor to about 4.
+     - blocks the noise row
+     - Sinks at a lower gm/I than the input pair; n_f printed.
+     - ota bench (noise_factor at every corner); noise bench at 80 C
+   * - T10
+     - A null complete after reset still sums several terms of summing-node
+       error that must stay within 11 uV.
+     - risks DNL, INL, residual offset and transfer on mismatch samples
+     - Auxiliary pair at gm/10, reset of at least eight time constants,
+       every bench from a supply ramp.
+     - halving bench over 20 samples (node error per dump)
+   * - T11
+     - The LSB strobe and the null's switches shared cycle 0's phase-1
+       edge, so the latch could take the sign of the null's first step.
+     - risks the transfer rows on mismatch samples
+     - The null's switches close on a delayed copy of phase 1.
+     - phase generator's delay read at ss_cold; transfer bench
+   * - T12
+     - Trim-mode strobes disagree once the summing-node error is not zero,
+       and the routine and the benches read different strobes.
+     - risks the residual offset row
+     - The production routine and every bench decide on the last strobe.
+     - tests/test_trim.py (codes 960 and 63, a column whose strobes
+       disagree); tests/test_offset_search.py; offset bench
+   * - T13
+     - The comparator's offset sigma was 1.05 mV, and its trim voltage
+       drifted with the preamplifier's gm over temperature.
+     - risks the residual offset row
+     - A larger input pair, and a trim current that tracks the
+       preamplifier's gm.
+     - comparator bench; offset bench over 8 samples

@@ -26,6 +26,7 @@ DECISION = "v(xdut.xcol.q)"
 class Result:
     code: int
     residue: float
+    probes: dict = dataclasses.field(default_factory=dict)
 
 
 def cycle_start(conversion, cycle):
@@ -33,7 +34,7 @@ def cycle_start(conversion, cycle):
     return RESET_CYCLES * PERIOD - PERIOD / 2 + (CYCLES * conversion + cycle) * PERIOD
 
 
-def stimulus(trim_mode, span=None):
+def stimulus(trim_mode, span=None, probes=()):
     """The shared macro bench with this run's mode, references, read points and length.
 
     span, where given, replaces VREFP - VREFN about the same mid-point.
@@ -44,7 +45,7 @@ def stimulus(trim_mode, span=None):
     return "\n".join([
         f".include {ngspice.ROOT / 'benches/macro_bench.sp'}",
         f".param mode={int(trim_mode)} first_cycle={cycle_start(0, 0):.6g}{references}",
-        f".save v(code) {OUTP} {OUTN} {DECISION}",
+        f".save v(code) {OUTP} {OUTN} {DECISION} {' '.join(probes)}",
         f".tran 1n {cycle_start(LONGEST, 0):.6g}",
     ])
 
@@ -52,9 +53,9 @@ def stimulus(trim_mode, span=None):
 class Column:
     """One column of the macro converting back to back in a single transient."""
 
-    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, span=None):
+    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, span=None, probes=()):
         self.vdd = setup.vdd if vdd is None else vdd
-        text = ngspice.deck(setup, name, stimulus(trim_mode, span), temp, vdd)
+        text = ngspice.deck(setup, name, stimulus(trim_mode, span, probes), temp, vdd)
         self.session = Session(setup, name, text, minutes)
         self.count = 0
         self.next_mode = None
@@ -91,16 +92,23 @@ class Column:
         self.count += 1
         return code
 
-    def convert(self, vin, then=None):
+    def convert(self, vin, then=None, peek=None):
         """Convert one differential input (VRST - VSIG) and read its code and last residue.
 
         then, where given, is TRIM_MODE for the conversion that follows.
+        peek, a cycle and named expressions, reads those 2 ns before that
+        cycle starts.
         """
         self._start(vin, then)
+        probes = {}
+        if peek is not None:
+            cycle, expressions = peek
+            self.session.run_to(cycle_start(self.count, cycle) - 2e-9)
+            probes = {name: self.session.value(expression) for name, expression in expressions.items()}
         self._mode_change()
         self.session.run_to(cycle_start(self.count + 1, 0) - 1.5e-9)
         residue = self.session.value(f"{OUTP} - {OUTN}")
-        return Result(self._finish(), residue)
+        return Result(self._finish(), residue, probes)
 
     def record(self, vin, then=None):
         """Convert one input and read the residue before, and the decision after, each strobe."""
