@@ -13,7 +13,7 @@ SEEDS    ?= 20
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl test typical trim corners mismatch signoff clean
+.PHONY: all setup build netlists rtl test typical trim corners crossed mismatch signoff clean
 
 all: build
 
@@ -57,6 +57,9 @@ trim: build
 
 corners: build
 	signoff sim $(CONFIG) transfer ota buffer startup power
+
+crossed: build
+	signoff sim benches/crossed.toml ota buffer startup halving
 
 mismatch: build
 	signoff sim $(CONFIG) offset halving transfer --samples $(SEEDS)
