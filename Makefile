@@ -13,7 +13,7 @@ SEEDS    ?= 20
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl test typical trim corners crossed mismatch signoff clean
+.PHONY: all setup build netlists rtl test typical trim corners crossed mismatch null signoff clean
 
 all: build
 
@@ -61,8 +61,13 @@ corners: build
 crossed: build
 	signoff sim benches/crossed.toml ota buffer startup halving
 
+# After the sweep, make null SEED=N runs five conversions after reset on the
+# sample whose halving bench printed the largest node error.
 mismatch: build
 	signoff sim $(CONFIG) offset halving transfer --samples $(SEEDS)
+
+null: build
+	$(PYTHON) benches/null_settle.py --seed $(SEED)
 
 signoff: build test
 	signoff run $(CONFIG)
