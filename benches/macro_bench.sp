@@ -7,7 +7,7 @@
 * between conversions. The reset lasts reset_cycles clock cycles, and cycle c
 * of conversion n starts at (reset_cycles - 0.5 + 12 n + c) 125 ns.
 
-.param vin=0 mode=0 t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 reset_cycles=14
+.param vin=0 mode=0 t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 reset_cycles=16
 .param first_cycle={(reset_cycles - 0.5) * 125n}
 
 *-- supplies, references and bias --------------------------------------

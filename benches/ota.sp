@@ -29,7 +29,7 @@ xint vdd vss vcm vrefp vrefn ib_int vpix outp outn otap otan snp snn
 + nul nul_b azo azo_b upd upd_b ug ug_b ck1 ck1_b ck2 ck2_b rtp rtp_b
 + bcm bcm_b stp stp_b sbs sbs_b rxf rxf_b tsh tsh_b dis dis_b atp atp_b
 + atc atc_b abt abt_b abv abv_b bbv bbv_b shr shr_b dad dad_b dsb dsb_b
-+ bcl bcl_b
++ bcl bcl_b bcm bcm_b
 + integrator
 xcmp vdd vss ib_cmp outp outn vss vss vss vss vss vss vss q comparator
 

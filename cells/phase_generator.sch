@@ -18,8 +18,8 @@ C {ipin.sym} 160 -140 0 0 {name=p10 lab=e1_ck1}
 C {ipin.sym} 160 -120 0 0 {name=p11 lab=e2_ck2}
 C {ipin.sym} 160 -100 0 0 {name=p12 lab=e1_rtp}
 C {ipin.sym} 320 -200 0 0 {name=p13 lab=e2_rtp}
-C {ipin.sym} 320 -180 0 0 {name=p14 lab=e1_bcm}
-C {ipin.sym} 320 -160 0 0 {name=p15 lab=e2_bcm}
+C {ipin.sym} 320 -180 0 0 {name=p14 lab=e1_bcr}
+C {ipin.sym} 320 -160 0 0 {name=p15 lab=e2_bcr}
 C {ipin.sym} 320 -140 0 0 {name=p16 lab=e1_stp}
 C {ipin.sym} 320 -120 0 0 {name=p17 lab=e2_stp}
 C {ipin.sym} 320 -100 0 0 {name=p18 lab=e1_sbs}
@@ -57,8 +57,8 @@ C {opin.sym} 1280 -200 0 0 {name=p49 lab=ck2}
 C {opin.sym} 1280 -180 0 0 {name=p50 lab=ck2_b}
 C {opin.sym} 1280 -160 0 0 {name=p51 lab=rtp}
 C {opin.sym} 1280 -140 0 0 {name=p52 lab=rtp_b}
-C {opin.sym} 1280 -120 0 0 {name=p53 lab=bcm}
-C {opin.sym} 1280 -100 0 0 {name=p54 lab=bcm_b}
+C {opin.sym} 1280 -120 0 0 {name=p53 lab=bcr}
+C {opin.sym} 1280 -100 0 0 {name=p54 lab=bcr_b}
 C {opin.sym} 1440 -200 0 0 {name=p55 lab=stp}
 C {opin.sym} 1440 -180 0 0 {name=p56 lab=stp_b}
 C {opin.sym} 1440 -160 0 0 {name=p57 lab=sbs}
@@ -87,6 +87,11 @@ C {opin.sym} 2080 -200 0 0 {name=p79 lab=dsb}
 C {opin.sym} 2080 -180 0 0 {name=p80 lab=dsb_b}
 C {opin.sym} 2080 -160 0 0 {name=p81 lab=bcl}
 C {opin.sym} 2080 -140 0 0 {name=p82 lab=bcl_b}
+C {ipin.sym} 2080 -120 0 0 {name=p83 lab=e2_nul}
+C {ipin.sym} 2080 -100 0 0 {name=p84 lab=e1_bcs}
+C {ipin.sym} 2240 -200 0 0 {name=p85 lab=e2_bcs}
+C {opin.sym} 2240 -180 0 0 {name=p86 lab=bcs}
+C {opin.sym} 2240 -160 0 0 {name=p87 lab=bcs_b}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 100 0 0 {name=xclkb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 100 0 0 {name=l1 lab=clk_b}
 C {lab_pin.sym} -40 100 0 0 {name=l2 lab=clk}
@@ -152,10 +157,13 @@ C {sg13g2_pr/cap_cpara.sym} 2800 260 0 0 {name=cw_p2 model=cparasitic C=20f spic
 C {lab_pin.sym} 2800 230 0 0 {name=l33 lab=p2}
 C {lab_pin.sym} 2800 290 0 0 {name=l34 lab=vss}
 T {phase line across the drivers} 2850 296 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 0 420 0 0 {name=xg_nul VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 60 420 0 0 {name=l35 lab=nul_b}
-C {lab_pin.sym} -60 400 0 0 {name=l36 lab=e1_nul}
-C {lab_pin.sym} -60 440 0 0 {name=l37 lab=p1}
+C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 0 420 0 0 {name=xg_nul VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 80 420 0 0 {name=l35 lab=nul_b}
+C {lab_pin.sym} -80 360 0 0 {name=l36 lab=e1_nul}
+C {lab_pin.sym} -80 400 0 0 {name=l37 lab=p1n}
+C {lab_pin.sym} -80 440 0 0 {name=l169 lab=e2_nul}
+C {lab_pin.sym} -80 480 0 0 {name=l170 lab=p2}
+T {phase 2 term closes the null through the reset} 50 456 0 0 0.12 0.12 {layer=8}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 420 0 0 {name=xi_nul VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 440 420 0 0 {name=l38 lab=nul}
 C {lab_pin.sym} 360 420 0 0 {name=l39 lab=nul_b}
@@ -207,15 +215,15 @@ C {lab_pin.sym} 1520 640 0 0 {name=l73 lab=p2}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 580 0 0 {name=xi_rtp VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2040 580 0 0 {name=l74 lab=rtp}
 C {lab_pin.sym} 1960 580 0 0 {name=l75 lab=rtp_b}
-C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 2400 580 0 0 {name=xg_bcm VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2480 580 0 0 {name=l76 lab=bcm_b}
-C {lab_pin.sym} 2320 520 0 0 {name=l77 lab=e1_bcm}
+C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 2400 580 0 0 {name=xg_bcr VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2480 580 0 0 {name=l76 lab=bcr_b}
+C {lab_pin.sym} 2320 520 0 0 {name=l77 lab=e1_bcr}
 C {lab_pin.sym} 2320 560 0 0 {name=l78 lab=p1e}
-C {lab_pin.sym} 2320 600 0 0 {name=l79 lab=e2_bcm}
+C {lab_pin.sym} 2320 600 0 0 {name=l79 lab=e2_bcr}
 C {lab_pin.sym} 2320 640 0 0 {name=l80 lab=p2e}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 580 0 0 {name=xi_bcm VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2840 580 0 0 {name=l81 lab=bcm}
-C {lab_pin.sym} 2760 580 0 0 {name=l82 lab=bcm_b}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 580 0 0 {name=xi_bcr VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2840 580 0 0 {name=l81 lab=bcr}
+C {lab_pin.sym} 2760 580 0 0 {name=l82 lab=bcr_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 0 740 0 0 {name=xg_stp VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 80 740 0 0 {name=l83 lab=stp_b}
 C {lab_pin.sym} -80 680 0 0 {name=l84 lab=e1_stp}
@@ -330,3 +338,27 @@ C {lab_pin.sym} 740 1240 0 0 {name=l166 lab=p1}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1220 0 0 {name=xi_bcl VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1240 1220 0 0 {name=l167 lab=bcl}
 C {lab_pin.sym} 1160 1220 0 0 {name=l168 lab=bcl_b}
+C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1600 1220 0 0 {name=xg_bcs VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1680 1220 0 0 {name=l171 lab=bcs_b}
+C {lab_pin.sym} 1520 1160 0 0 {name=l172 lab=e1_bcs}
+C {lab_pin.sym} 1520 1200 0 0 {name=l173 lab=p1e}
+C {lab_pin.sym} 1520 1240 0 0 {name=l174 lab=e2_bcs}
+C {lab_pin.sym} 1520 1280 0 0 {name=l175 lab=p2e}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 1220 0 0 {name=xi_bcs VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2040 1220 0 0 {name=l176 lab=bcs}
+C {lab_pin.sym} 1960 1220 0 0 {name=l177 lab=bcs_b}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 1420 0 0 {name=xdn1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 40 1420 0 0 {name=l178 lab=n1_n1}
+C {lab_pin.sym} -40 1420 0 0 {name=l179 lab=n1_d}
+T {null delay: the LSB latch decides first at ss_cold} 50 1456 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 1420 0 0 {name=xdn2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 440 1420 0 0 {name=l180 lab=n1_n2}
+C {lab_pin.sym} 360 1420 0 0 {name=l181 lab=n1_n1}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 1420 0 0 {name=xpn VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 860 1420 0 0 {name=l182 lab=p1n}
+C {lab_pin.sym} 740 1400 0 0 {name=l183 lab=n1_n2}
+C {lab_pin.sym} 740 1440 0 0 {name=l184 lab=n1_d}
+T {delayed phase 1 for the null, ends with phase 1} 850 1456 0 0 0.12 0.12 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1200 1420 0 0 {name=cw_p1n model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1200 1390 0 0 {name=l185 lab=p1n}
+C {lab_pin.sym} 1200 1450 0 0 {name=l186 lab=vss}

@@ -10,7 +10,7 @@ from .session import Session
 
 PERIOD = 125e-9
 CYCLES = 12
-RESET_CYCLES = 8
+RESET_CYCLES = 16
 LONGEST = 64
 
 OUTP = "v(xdut.xcol.outp)"
@@ -42,18 +42,15 @@ def stimulus(trim_mode):
 class Column:
     """One column of the macro converting back to back in a single transient.
 
-    The first conversion after reset reads about 3 LSB high at tt (its null
-    and references start from the reset state), so it is converted and
-    discarded before any conversion is handed out.
+    The null settles fully during the reset, so the first conversion after
+    it is valid and is handed out.
     """
 
-    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, warm=1):
+    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90):
         self.vdd = setup.vdd if vdd is None else vdd
         text = ngspice.deck(setup, name, stimulus(trim_mode), temp, vdd)
         self.session = Session(setup, name, text, minutes)
         self.count = 0
-        for _ in range(warm):
-            self.convert(0.0)
 
     def set_trim(self, setting):
         """Takes effect from the next conversion's first strobe."""

@@ -9,8 +9,8 @@ module sequencer (
     input  logic        rst_n,
     input  logic        trim_mode,
     input  logic        decision,
-    output logic [21:0] enable_p1,
-    output logic [21:0] enable_p2,
+    output logic [22:0] enable_p1,
+    output logic [22:0] enable_p2,
     output logic [9:0]  code,
     output logic        valid
 );
@@ -25,7 +25,7 @@ module sequencer (
     localparam int CK1 = 4;   // CMFB phase 1
     localparam int CK2 = 5;   // CMFB phase 2
     localparam int RTP = 6;   // CSR top on the pixel
-    localparam int BCM = 7;   // CSR and CSS bottoms on VCM
+    localparam int BCR = 7;   // CSR bottom on VCM
     localparam int STP = 8;   // CSS top on the pixel
     localparam int SBS = 9;   // CSS bottom on the summing node
     localparam int RXF = 10;  // CSR bottom on the summing node
@@ -40,12 +40,12 @@ module sequencer (
     localparam int DAD = 19;  // B dumped, adding
     localparam int DSB = 20;  // B dumped, subtracting
     localparam int BCL = 21;  // B cleared
+    localparam int BCS = 22;  // CSS bottom on VCM
 
     localparam int LAST_CYCLE = 11;
 
     logic [3:0] cycle;
     logic [3:0] next_cycle;
-    logic       full_update;
     logic       started;
     logic [9:0] result;
 
@@ -54,8 +54,6 @@ module sequencer (
     // -----------------------------------------------------------------------
     // Cycle counter, rising edge
     // -----------------------------------------------------------------------
-    // The counter rests in cycle 0 during reset, so the null runs every
-    // cycle of the reset with CAZ and Cu together (the full first update).
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle <= 4'd0;
@@ -64,29 +62,22 @@ module sequencer (
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            full_update <= 1'b1;
-        end else if (cycle == 4'd0) begin
-            full_update <= 1'b0;
-        end
-    end
-
     // -----------------------------------------------------------------------
     // Phase 1 enables, falling edge, for the cycle about to start
     // -----------------------------------------------------------------------
-    function automatic logic [21:0] phase1_groups(input logic [3:0] c, input logic full, input logic trim);
-        logic [21:0] g;
+    function automatic logic [22:0] phase1_groups(input logic [3:0] c, input logic trim);
+        logic [22:0] g;
         logic        bit_cycle;
         bit_cycle = (c >= 4'd2);
         g = '0;
         g[NUL] = (c == 4'd0);
-        g[AZO] = !(c == 4'd0 && !full);
+        g[AZO] = (c != 4'd0);
         g[UG]  = (c == 4'd1);
         g[CK1] = 1'b1;
         g[RTP] = (c >= 4'd4) || (c == 4'd0);
-        g[BCM] = (c >= 4'd3) || (c == 4'd0);
+        g[BCR] = (c >= 4'd3) || (c == 4'd0);
         g[STP] = (c >= 4'd4) || (c <= 4'd1);
+        g[BCS] = (c >= 4'd3) || (c == 4'd0);
         g[SBS] = (c == 4'd1);
         g[DIS] = (c == 4'd3);
         g[ATP] = (c <= 4'd1) && !trim;
@@ -102,20 +93,23 @@ module sequencer (
     // -----------------------------------------------------------------------
     // Phase 2 enables, rising edge, for the cycle just started
     // -----------------------------------------------------------------------
-    function automatic logic [21:0] phase2_groups(input logic [3:0] c, input logic trim);
-        logic [21:0] g;
+    // In cycle 0 the OTA goes to unity gain and CSR samples VRST on its own
+    // summing node, while CSS's top leaves the pixel line until cycle 1.
+    function automatic logic [22:0] phase2_groups(input logic [3:0] c, input logic trim);
+        logic [22:0] g;
         logic        bit_cycle;
         bit_cycle = (c >= 4'd2);
         g = '0;
         g[AZO] = 1'b1;
         g[UPD] = (c == 4'd0);
-        g[UG]  = (c == 4'd1);
+        g[UG]  = (c <= 4'd1);
         g[CK2] = 1'b1;
         g[RTP] = (c >= 4'd4) || (c == 4'd0);
-        g[BCM] = (c >= 4'd3) || (c == 4'd0);
-        g[STP] = (c >= 4'd4) || (c <= 4'd1);
+        g[BCR] = (c >= 4'd3);
+        g[STP] = (c >= 4'd4) || (c == 4'd1);
+        g[BCS] = (c >= 4'd3) || (c == 4'd0);
         g[SBS] = (c == 4'd1) || (c == 4'd2);
-        g[RXF] = (c == 4'd2);
+        g[RXF] = (c == 4'd0) || (c == 4'd2);
         g[TSH] = (c == 4'd2);
         g[DIS] = (c == 4'd3);
         g[ATP] = (c == 4'd0) && !trim;
@@ -126,16 +120,31 @@ module sequencer (
         return g;
     endfunction
 
-    logic [21:0] registered_p1;
-    logic [21:0] registered_p2;
+    // -----------------------------------------------------------------------
+    // Reset enables, both phases
+    // -----------------------------------------------------------------------
+    // While RST_N is low the null loop stays closed through both phases with
+    // CAZ and Cu together on the auxiliary gates (the full first update).
+    // The rest holds cycle 0's phase 1.
+    function automatic logic [22:0] reset_groups(input logic phase2);
+        logic [22:0] g;
+        g = phase1_groups(4'd0, 1'b0);
+        g[AZO] = 1'b1;
+        g[CK1] = !phase2;
+        g[CK2] = phase2;
+        return g;
+    endfunction
+
+    logic [22:0] registered_p1;
+    logic [22:0] registered_p2;
     logic        dump_cycle;
     logic        forced_subtract;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            registered_p1 <= phase1_groups(4'd0, 1'b1, 1'b0);
+            registered_p1 <= reset_groups(1'b0);
         end else begin
-            registered_p1 <= phase1_groups(next_cycle, full_update, trim_mode);
+            registered_p1 <= phase1_groups(next_cycle, trim_mode);
         end
     end
 
@@ -152,9 +161,12 @@ module sequencer (
     assign dump_cycle      = (cycle >= 4'd3);
     assign forced_subtract = (cycle == 4'd2);
 
+    // RST_N reaches the sequencer through an input register and is released
+    // in phase 1 of cycle 0, so the reset's phase 2 enables give way to cycle
+    // 0's own before the next phase 2 starts.
     always_comb begin
         enable_p1      = registered_p1;
-        enable_p2      = registered_p2;
+        enable_p2      = rst_n ? registered_p2 : reset_groups(1'b1);
         enable_p2[DAD] = dump_cycle && !decision;
         enable_p2[DSB] = forced_subtract || (dump_cycle && decision);
     end

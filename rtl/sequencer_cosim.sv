@@ -19,7 +19,7 @@ module sequencer_cosim (
     output wire e1_ck1,
     output wire e1_ck2,
     output wire e1_rtp,
-    output wire e1_bcm,
+    output wire e1_bcr,
     output wire e1_stp,
     output wire e1_sbs,
     output wire e1_rxf,
@@ -34,6 +34,7 @@ module sequencer_cosim (
     output wire e1_dad,
     output wire e1_dsb,
     output wire e1_bcl,
+    output wire e1_bcs,
     output wire e2_nul,
     output wire e2_azo,
     output wire e2_upd,
@@ -41,7 +42,7 @@ module sequencer_cosim (
     output wire e2_ck1,
     output wire e2_ck2,
     output wire e2_rtp,
-    output wire e2_bcm,
+    output wire e2_bcr,
     output wire e2_stp,
     output wire e2_sbs,
     output wire e2_rxf,
@@ -56,6 +57,7 @@ module sequencer_cosim (
     output wire e2_dad,
     output wire e2_dsb,
     output wire e2_bcl,
+    output wire e2_bcs,
     output wire code0,
     output wire code1,
     output wire code2,
@@ -69,8 +71,8 @@ module sequencer_cosim (
     output wire valid
 );
 
-    wire [21:0] enable_p1;
-    wire [21:0] enable_p2;
+    wire [22:0] enable_p1;
+    wire [22:0] enable_p2;
     wire [9:0]  code;
 
     sequencer core (
@@ -91,7 +93,7 @@ module sequencer_cosim (
     assign e1_ck1   = enable_p1[4];
     assign e1_ck2   = enable_p1[5];
     assign e1_rtp   = enable_p1[6];
-    assign e1_bcm   = enable_p1[7];
+    assign e1_bcr   = enable_p1[7];
     assign e1_stp   = enable_p1[8];
     assign e1_sbs   = enable_p1[9];
     assign e1_rxf   = enable_p1[10];
@@ -106,6 +108,7 @@ module sequencer_cosim (
     assign e1_dad   = enable_p1[19];
     assign e1_dsb   = enable_p1[20];
     assign e1_bcl   = enable_p1[21];
+    assign e1_bcs   = enable_p1[22];
     assign e2_nul   = enable_p2[0];
     assign e2_azo   = enable_p2[1];
     assign e2_upd   = enable_p2[2];
@@ -113,7 +116,7 @@ module sequencer_cosim (
     assign e2_ck1   = enable_p2[4];
     assign e2_ck2   = enable_p2[5];
     assign e2_rtp   = enable_p2[6];
-    assign e2_bcm   = enable_p2[7];
+    assign e2_bcr   = enable_p2[7];
     assign e2_stp   = enable_p2[8];
     assign e2_sbs   = enable_p2[9];
     assign e2_rxf   = enable_p2[10];
@@ -128,6 +131,7 @@ module sequencer_cosim (
     assign e2_dad   = enable_p2[19];
     assign e2_dsb   = enable_p2[20];
     assign e2_bcl   = enable_p2[21];
+    assign e2_bcs   = enable_p2[22];
     assign code0    = code[0];
     assign code1    = code[1];
     assign code2    = code[2];
