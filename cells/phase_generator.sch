@@ -350,15 +350,21 @@ C {lab_pin.sym} 1960 1220 0 0 {name=l177 lab=bcs_b}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 1420 0 0 {name=xdn1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 1420 0 0 {name=l178 lab=n1_n1}
 C {lab_pin.sym} -40 1420 0 0 {name=l179 lab=n1_d}
-T {null delay: the LSB latch decides first at ss_cold} 50 1456 0 0 0.12 0.12 {layer=8}
+T {null delay: 4 stages, the LSB latch decides 0.1 LSB first at ss_cold} 50 1456 0 0 0.12 0.12 {layer=8}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 1420 0 0 {name=xdn2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 440 1420 0 0 {name=l180 lab=n1_n2}
 C {lab_pin.sym} 360 1420 0 0 {name=l181 lab=n1_n1}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 1420 0 0 {name=xpn VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 860 1420 0 0 {name=l182 lab=p1n}
-C {lab_pin.sym} 740 1400 0 0 {name=l183 lab=n1_n2}
+C {lab_pin.sym} 740 1400 0 0 {name=l183 lab=n1_n4}
 C {lab_pin.sym} 740 1440 0 0 {name=l184 lab=n1_d}
 T {delayed phase 1 for the null, ends with phase 1} 850 1456 0 0 0.12 0.12 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1200 1420 0 0 {name=cw_p1n model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 1390 0 0 {name=l185 lab=p1n}
 C {lab_pin.sym} 1200 1450 0 0 {name=l186 lab=vss}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 1420 0 0 {name=xdn3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1640 1420 0 0 {name=l187 lab=n1_n3}
+C {lab_pin.sym} 1560 1420 0 0 {name=l188 lab=n1_n2}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2000 1420 0 0 {name=xdn4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2040 1420 0 0 {name=l189 lab=n1_n4}
+C {lab_pin.sym} 1960 1420 0 0 {name=l190 lab=n1_n3}
