@@ -6,9 +6,10 @@
 * vin and the trim pins are DC sources, so a steered run can alter them
 * between conversions. The reset lasts reset_cycles clock cycles, and cycle c
 * of conversion n starts at (reset_cycles - 0.5 + 12 n + c) 125 ns.
-* The null loop is closed through the whole reset. Its 2 us covers the
-* output common mode's start-up from the supply ramp (the null voltage
-* follows it) and then eight null time constants at ss_hot.
+* The null loop is closed through the whole reset of 2 us, which holds
+* about eight of its time constants at ss_hot after the supply ramp. The
+* output common mode settles from the ramp in the same time, and the null
+* voltage follows it.
 
 .param vin=0 mode=0 t0=0 t1=0 t2=0 t3=0 t4=0 t5=0 reset_cycles=16
 .param first_cycle={(reset_cycles - 0.5) * 125n}

@@ -350,7 +350,7 @@ C {lab_pin.sym} 1960 1220 0 0 {name=l177 lab=bcs_b}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 1420 0 0 {name=xdn1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 1420 0 0 {name=l178 lab=n1_n1}
 C {lab_pin.sym} -40 1420 0 0 {name=l179 lab=n1_d}
-T {null delay: 4 stages, the LSB latch decides 0.1 LSB first at ss_cold} 50 1456 0 0 0.12 0.12 {layer=8}
+T {null delay: four gates, 2.2 ns at ss_cold against 1.3 ns for the LSB latch} 50 1456 0 0 0.12 0.12 {layer=8}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 1420 0 0 {name=xdn2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 440 1420 0 0 {name=l180 lab=n1_n2}
 C {lab_pin.sym} 360 1420 0 0 {name=l181 lab=n1_n1}
