@@ -10,7 +10,7 @@ from .session import Session
 
 PERIOD = 125e-9
 CYCLES = 12
-RESET_CYCLES = 8
+RESET_CYCLES = 16
 LONGEST = 64
 
 REFERENCE_MID = 0.6
@@ -51,7 +51,11 @@ def stimulus(trim_mode, span=None, probes=()):
 
 
 class Column:
-    """One column of the macro converting back to back in a single transient."""
+    """One column of the macro converting back to back in a single transient.
+
+    The null settles fully during the reset, so the first conversion after
+    it is valid and is handed out.
+    """
 
     def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, span=None, probes=()):
         self.vdd = setup.vdd if vdd is None else vdd
