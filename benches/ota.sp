@@ -24,7 +24,9 @@ xbias    vdd vss iref ib_int ib_cmp ib_bp ib_bn ib_bc bias
 *=======================================================================
 * Integrator and its comparator load
 *=======================================================================
-xint vdd vss vcm vrefp vrefn ib_int vpix outp outn otap otan snp snn
+* The integrator's own supply runs through vsupply.
+vsupply  vdd       vdd_int  0
+xint vdd_int vss vcm vrefp vrefn ib_int vpix outp outn otap otan snp snn
 + cmfbo cmfbi bn1o bn1i bn2o bn2i bp1o bp1i bp2o bp2i
 + nul nul_b azo azo_b upd upd_b ug ug_b ck1 ck1_b ck2 ck2_b rtp rtp_b
 + bcm bcm_b stp stp_b sbs sbs_b rxf rxf_b tsh tsh_b dis dis_b atp atp_b
@@ -216,6 +218,52 @@ foreach net sample dump1 dump hold
     let loop = ({$voltage}.tv * ti - 1) / ({$voltage}.tv + ti + 2)
     wrdata loop_{$mode}_{$net}.txt loop
     alter @i{$mode}[acmag] = 0
+  end
+
+  * op: common mode and supply current
+  op
+  let cm_error = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
+  let supply = -i(vsupply) * 1e6
+  print cm_error supply > op_{$net}.txt
+
+  * gain at the output extremes, VCM -/+ 0.125 V on otap
+  foreach side low high
+    if $side eq low
+      alter @vdmp[dc] = 0.125
+      alter @vdmn[dc] = -0.125
+    else
+      alter @vdmp[dc] = -0.125
+      alter @vdmn[dc] = 0.125
+    end
+    alter @vdmp[acmag] = 1
+    alter @vdmn[acmag] = 1
+    alter @vdmn[acphase] = 180
+    ac dec 5 10 1k
+    let gain = (v(otap) - v(otan)) / (v(snn) - v(snp))
+    wrdata gain_{$net}_{$side}.txt gain
+    alter @vdmp[acmag] = 0
+    alter @vdmn[acmag] = 0
+  end
+  alter @vdmp[dc] = 0
+  alter @vdmn[dc] = 0
+
+  * Noise factor in the later dumps, whose noise is frozen on B. The
+  * integrated contributions are rms volts at the OTA output. The save
+  * list is dropped for the analysis, which refuses to run under one.
+  if network = 2
+    delete all
+    alter @vdmp[acmag] = 1
+    alter @vdmn[acmag] = 1
+    alter @vdmn[acphase] = 180
+    noise v(otap, otan) vdmp dec 20 1e6 50e6 1
+    print all > noise_{$net}.txt
+    alter @vdmp[acmag] = 0
+    alter @vdmn[acmag] = 0
+    save v(otap) v(otan) v(outp) v(outn) v(snp) v(snn)
+    save vdmp#branch vdmn#branch
+    foreach loop cmfb bn1 bn2 bp1 bp2
+      save v({$loop}o) v({$loop}i) v{$loop}#branch
+    end
   end
 
   let network = network + 1

@@ -116,6 +116,22 @@ def dc_gain_db(frequency, gain):
     return 20 * math.log10(abs(gain[0]))
 
 
+def unity_frequency(frequency, gain):
+    """Frequency where a falling gain magnitude first reaches one, log-interpolated."""
+    frequency, gain = _loop(frequency, gain)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise RecordError("the gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise RecordError("the gain never falls to one in the sweep")
+    index = below[0]
+    log_magnitude = np.log10(magnitude[index - 1:index + 1])
+    log_frequency = np.log10(frequency[index - 1:index + 1])
+    share = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
+    return 10 ** (log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
+
+
 def phase_margin_deg(frequency, loop_gain):
     """Phase margin of a return ratio that is positive at low frequency.
 
@@ -177,3 +193,64 @@ def input_noise_lsb(events, comparator_rms=0.0, lsb=LSB):
             raise RecordError(f"noise event ({rms}, {weight}) is not a variance")
         power += (rms * weight) ** 2
     return math.sqrt(power) / lsb
+
+
+# ---------------------------------------------------------------------------
+# OTA noise factor
+# ---------------------------------------------------------------------------
+
+FLICKER_SUFFIXES = ("_flicker", "_1overf")
+
+
+def white_noise_power(text, instance):
+    """White output noise power of each element of one instance, in V^2.
+
+    text is ngspice's print of the integrated noise (noise2 plot), one
+    "onoise_total_<kind>.<path> = <rms volts>" line per source. Each
+    element's total has its flicker parts taken out in power; elements are
+    keyed by their name under the instance, without the leading x.
+    """
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or not name.startswith("onoise_total_"):
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise RecordError(f"noise line {line.strip()!r} is garbled") from None
+    if not values:
+        raise RecordError("no integrated output noise in the record")
+    _finite(list(values.values()), "integrated noise")
+
+    marker = f".{instance}.x"
+    power = {}
+    for name, rms in values.items():
+        if marker not in name or name.endswith(FLICKER_SUFFIXES):
+            continue
+        if not any(other.startswith(name + "_") for other in values):
+            continue
+        element = name.split(marker, 1)[1].split(".", 1)[0]
+        flicker = sum(values[other] ** 2 for other in values
+                      if other.startswith(name + "_") and other.endswith(FLICKER_SUFFIXES))
+        power[element] = power.get(element, 0.0) + rms ** 2 - flicker
+    if not power:
+        raise RecordError(f"no noise source of {instance} in the record")
+    return power
+
+
+def noise_factor(power, inputs, members):
+    """Noise of the members over that of the input devices, in power."""
+    missing = [name for name in inputs if name not in power]
+    if missing:
+        raise RecordError(f"input devices {missing} have no noise in the record")
+    chosen = [value for name, value in power.items() if members(name)]
+    for name in inputs:
+        if not members(name):
+            raise RecordError(f"input device {name} is not counted as a member")
+    total = sum(chosen)
+    reference = sum(power[name] for name in inputs)
+    if reference <= 0 or min(chosen) < 0:
+        raise RecordError("negative or zero noise power")
+    return total / reference

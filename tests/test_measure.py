@@ -203,3 +203,87 @@ def test_noise_refuses_garbled_events():
         measure.input_noise_lsb([(float("nan"), 1.0)])
     with pytest.raises(RecordError):
         measure.input_noise_lsb([(-1e-6, 1.0)])
+
+
+# ---------------------------------------------------------------------------
+# Unity-gain frequency
+# ---------------------------------------------------------------------------
+
+def test_unity_frequency_of_one_pole():
+    frequency = np.logspace(1, 10, 400)
+    gain = two_pole_loop(1e4, 1e4, 1e15, frequency)
+    assert measure.unity_frequency(frequency, gain) == pytest.approx(1e8, rel=0.01)
+
+
+def test_unity_frequency_needs_a_crossing():
+    frequency = np.logspace(1, 5, 50)
+    with pytest.raises(RecordError):
+        measure.unity_frequency(frequency, two_pole_loop(1e4, 1e4, 1e15, frequency))
+    with pytest.raises(RecordError):
+        measure.unity_frequency(frequency, np.full(frequency.shape, 0.5))
+
+
+# ---------------------------------------------------------------------------
+# OTA noise factor
+# ---------------------------------------------------------------------------
+
+def noise_print(sources):
+    """An ngspice noise2 print: each source as (path, rms, flicker rms)."""
+    lines = ["inoise_total = 1.0e-04", "onoise_total = 9.0e-06"]
+    for path, rms, flicker in sources:
+        lines.append(f"onoise_total_{path} = {rms:e}")
+        lines.append(f"onoise_total_{path}_flicker = 0.000000e+00")
+        lines.append(f"onoise_total_{path}_flicker = {flicker:e}")
+        lines.append(f"onoise_total_{path}_idid = {rms:e}")
+        lines.append(f"inoise_total_{path} = {10 * rms:e}")
+    return "\n".join(lines)
+
+
+OTA_SOURCES = [
+    ("n.xint.xm1.nsg13_lv_pmos", 3e-6, 1e-6),
+    ("n.xint.xm2.nsg13_lv_pmos", 3e-6, 1e-6),
+    ("n.xint.xm3.nsg13_lv_nmos", 2e-6, 0.0),
+    ("n.xint.xs_ug1n.nsg13_lv_nmos", 5e-6, 0.0),
+    ("r.xint.xcfp.r1", 4e-6, 0.0),
+    ("n.xbias.xmni0.nsg13_lv_nmos", 7e-6, 0.0),
+]
+
+
+def ota_member(name):
+    return name[:1] in ("m", "r")
+
+
+def test_white_noise_power_is_rms_squared_without_flicker():
+    power = measure.white_noise_power(noise_print(OTA_SOURCES), "xint")
+    assert power["m1"] == pytest.approx(9e-12 - 1e-12)
+    assert power["m3"] == pytest.approx(4e-12)
+    assert "mni0" not in power
+
+
+def test_noise_factor_counts_members_in_power():
+    power = measure.white_noise_power(noise_print(OTA_SOURCES), "xint")
+    # (8 + 8 + 4) / (8 + 8): the switch and the capacitor are not the OTA's
+    assert measure.noise_factor(power, ("m1", "m2"), ota_member) == pytest.approx(1.25)
+
+
+def test_noise_factor_grows_with_a_noisier_sink():
+    sources = OTA_SOURCES + [("n.xint.xm4.nsg13_lv_nmos", 4e-6, 0.0)]
+    power = measure.white_noise_power(noise_print(sources), "xint")
+    assert measure.noise_factor(power, ("m1", "m2"), ota_member) == pytest.approx(2.25)
+
+
+def test_noise_factor_needs_its_input_devices():
+    power = measure.white_noise_power(noise_print(OTA_SOURCES[2:]), "xint")
+    with pytest.raises(RecordError):
+        measure.noise_factor(power, ("m1", "m2"), ota_member)
+
+
+def test_noise_record_garbled_or_empty_fails():
+    with pytest.raises(RecordError):
+        measure.white_noise_power("", "xint")
+    with pytest.raises(RecordError):
+        measure.white_noise_power("onoise_total_n.xint.xm1.nsg13_lv_pmos = nan\n", "xint")
+    with pytest.raises(RecordError):
+        measure.white_noise_power("onoise_total_n.xint.xm1.nsg13_lv_pmos = 1e-6 V\n", "xint")
+    with pytest.raises(RecordError):
+        measure.white_noise_power(noise_print(OTA_SOURCES), "xcmp")
