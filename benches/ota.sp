@@ -133,7 +133,7 @@ vbcl_b   bcl_b     0  {vdd}
 * four instances at once costs more than four of one, and every AC run
 * solves it again.
 .control
-save v(otap) v(otan) v(outp) v(outn) v(snp) v(snn)
+save v(otap) v(otan) v(outp) v(outn) v(snp) v(snn) v(vcm) vsupply#branch
 save vdmp#branch vdmn#branch
 foreach loop cmfb bn1 bn2 bp1 bp2
   save v({$loop}o) v({$loop}i) v{$loop}#branch
@@ -223,27 +223,25 @@ foreach net sample dump1 dump hold
   * op: common mode and supply current
   op
   let cm_error = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000
-  let supply = -i(vsupply) * 1e6
+  let supply = vsupply#branch * 1e6
   print cm_error supply > op_{$net}.txt
 
-  * gain at the output extremes, VCM -/+ 0.125 V on otap
-  foreach side low high
-    if $side eq low
-      alter @vdmp[dc] = 0.125
-      alter @vdmn[dc] = -0.125
-    else
-      alter @vdmp[dc] = -0.125
-      alter @vdmn[dc] = 0.125
-    end
-    alter @vdmp[acmag] = 1
-    alter @vdmn[acmag] = 1
-    alter @vdmn[acphase] = 180
-    ac dec 5 10 1k
-    let gain = (v(otap) - v(otan)) / (v(snn) - v(snp))
-    wrdata gain_{$net}_{$side}.txt gain
-    alter @vdmp[acmag] = 0
-    alter @vdmn[acmag] = 0
-  end
+  * gain at the output extremes, otap at VCM - 0.125 V (low) and + 0.125 V
+  alter @vdmn[acphase] = 180
+  alter @vdmp[acmag] = 1
+  alter @vdmn[acmag] = 1
+  alter @vdmp[dc] = 0.125
+  alter @vdmn[dc] = -0.125
+  ac dec 5 10 1k
+  let gain = (v(otap) - v(otan)) / (v(snn) - v(snp))
+  wrdata gain_{$net}_low.txt gain
+  alter @vdmp[dc] = -0.125
+  alter @vdmn[dc] = 0.125
+  ac dec 5 10 1k
+  let gain = (v(otap) - v(otan)) / (v(snn) - v(snp))
+  wrdata gain_{$net}_high.txt gain
+  alter @vdmp[acmag] = 0
+  alter @vdmn[acmag] = 0
   alter @vdmp[dc] = 0
   alter @vdmn[dc] = 0
 
@@ -259,7 +257,7 @@ foreach net sample dump1 dump hold
     print all > noise_{$net}.txt
     alter @vdmp[acmag] = 0
     alter @vdmn[acmag] = 0
-    save v(otap) v(otan) v(outp) v(outn) v(snp) v(snn)
+    save v(otap) v(otan) v(outp) v(outn) v(snp) v(snn) v(vcm) vsupply#branch
     save vdmp#branch vdmn#branch
     foreach loop cmfb bn1 bn2 bp1 bp2
       save v({$loop}o) v({$loop}i) v{$loop}#branch
