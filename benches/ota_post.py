@@ -75,7 +75,7 @@ def main():
         figures[f"dc_gain_{network}_db"] = dc_gain_db(*record(folder, f"gain_{network}"))
         for side in EXTREMES:
             figures[f"dc_gain_{network}_{side}_db"] = dc_gain_db(*record(folder, f"gain_{network}_{side}"))
-        figures[f"gbw_{network}_mhz"] = unity_frequency(*record(folder, f"gain_{network}")) / 1e6
+        figures[f"crossover_{network}_mhz"] = unity_frequency(*record(folder, f"loop_dm_{network}")) / 1e6
         operating_point = scalars(folder, f"op_{network}")
         figures[f"cm_error_{network}_mv"] = scalar(operating_point, "cm_error", network)
         figures[f"supply_{network}_ua"] = scalar(operating_point, "supply", network)

@@ -61,7 +61,7 @@ def test_figures_of_a_known_bench(tmp_path, monkeypatch, capsys):
     write_bench(tmp_path)
     figures = run_main(tmp_path, monkeypatch, capsys)
     assert figures["dc_gain_db"] == pytest.approx(85, abs=0.01)
-    assert figures["gbw_dump_mhz"] == pytest.approx(110, rel=0.02)
+    assert figures["crossover_dump_mhz"] == pytest.approx(50, rel=0.02)
     assert figures["pm_deg"] == pytest.approx(90, abs=0.5)
     assert figures["noise_factor"] == pytest.approx(1.5)
     assert figures["supply_ua"] == pytest.approx(280)
