@@ -65,6 +65,7 @@ let supply = v(vdd)
 let half = supply / 2
 let common = v(srcp)
 let whole_table = v(table)
+set table_text = "$&whole_table"
 set supply_text = "$&supply"
 set half_text = "$&half"
 set common_text = "$&common"
@@ -74,7 +75,7 @@ destroy all
 * Bisection of the differential input on the first strobe, read 20 ns
 * after it. A decision still open then counts as low. With table=0 only
 * the fine steps around zero are found, for mismatch runs.
-if whole_table gt 0.5
+if $table_text gt 0.5
   compose settings values 0 1 (-1) 2 (-2) 8 15 16 17 (-16) 31 (-31)
 else
   compose settings values 0 1 (-1)
@@ -144,7 +145,7 @@ let step_p1 = (offsets[1] - offsets[0]) * 1e3
 let step_m1 = (offsets[0] - offsets[2]) * 1e3
 echo "step_p1_mv = $&step_p1"
 echo "step_m1_mv = $&step_m1"
-if whole_table gt 0.5
+if $table_text gt 0.5
   let step_p16 = (offsets[7] - offsets[6]) * 1e3
   let step_p17 = (offsets[8] - offsets[7]) * 1e3
   echo "step_p16_mv = $&step_p16"

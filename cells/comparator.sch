@@ -362,7 +362,7 @@ C {lab_pin.sym} 20 1510 0 0 {name=l243 lab=rep_a}
 C {lab_pin.sym} -20 1540 0 0 {name=l244 lab=rep_a}
 C {lab_pin.sym} 20 1570 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 40 1540 0 0 {name=l246 lab=vss}
-T {takes gm_rep x 10 mV, sized to hold rep_a at the level of rep_b} 50 1576 0 0 0.12 0.12 {layer=8}
+T {takes gm_rep x 9.3 mV, sized to hold rep_a at the level of rep_b} 50 1576 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_nmos.sym} 400 1540 0 0 {name=MNU2 w=1.1u l=8u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88u pd=2.88u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1510 0 0 {name=l247 lab=ptrim}
 C {lab_pin.sym} 380 1540 0 0 {name=l248 lab=rep_a}
