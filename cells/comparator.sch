@@ -330,22 +330,22 @@ C {lab_pin.sym} 780 1380 0 0 {name=l222 lab=ref_hi}
 C {lab_pin.sym} 820 1350 0 0 {name=l223 lab=rep_tail}
 C {lab_pin.sym} 840 1380 0 0 {name=l224 lab=vdd}
 T {replica pair: a quarter of MP1 at its current density, so gm tracks gm1/4} 850 1416 0 0 0.12 0.12 {layer=8}
-C {symbols/lv_pmos.sym} 1200 1380 0 0 {name=MPV w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.68u pd=10.68u model=sg13_lv_pmos spiceprefix=X}
+C {symbols/lv_pmos.sym} 1200 1380 0 0 {name=MPV w=10u l=1u ng=2 as=3.4e-12 ad=1.7e-12 ps=21.36u pd=10.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1410 0 0 {name=l225 lab=ref_hi}
 C {lab_pin.sym} 1180 1380 0 0 {name=l226 lab=pbias}
 C {lab_pin.sym} 1220 1350 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 1240 1380 0 0 {name=l228 lab=vdd}
-T {2.5 uA from the bench current, flat over temperature} 1250 1416 0 0 0.12 0.12 {layer=8}
+T {5 uA, feeds the sink and MNV, so its own supply dependence drops out} 1250 1416 0 0 0.12 0.12 {layer=8}
 C {sg13g2_pr/rppd.sym} 1600 1380 0 0 {name=R0 w=0.5e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1350 0 0 {name=l229 lab=ref_hi}
 C {lab_pin.sym} 1600 1410 0 0 {name=l230 lab=ref_lo}
 T {3.7 kOhm: 9.3 mV across the replica pair, rppd at 170 ppm/K} 1650 1416 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_nmos.sym} 2000 1380 0 0 {name=MNV w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1350 0 0 {name=l231 lab=ref_lo}
-C {lab_pin.sym} 1980 1380 0 0 {name=l232 lab=ref_lo}
+C {lab_pin.sym} 2020 1350 0 0 {name=l231 lab=ref_hi}
+C {lab_pin.sym} 1980 1380 0 0 {name=l232 lab=ref_hi}
 C {lab_pin.sym} 2020 1410 0 0 {name=l233 lab=vss}
 C {lab_pin.sym} 2040 1380 0 0 {name=l234 lab=vss}
-T {sets the replica gates near VCM} 2050 1416 0 0 0.12 0.12 {layer=8}
+T {takes the rest of MPV, sets the replica gates near VCM} 2050 1416 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_nmos.sym} 2400 1380 0 0 {name=MNRB w=4u l=8u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.68u pd=8.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1350 0 0 {name=l235 lab=rep_b}
 C {lab_pin.sym} 2380 1380 0 0 {name=l236 lab=rep_b}
@@ -377,3 +377,9 @@ T {trim reference: 11 units, unit fingers of 0.57 um} 850 1576 0 0 0.12 0.12 {la
 C {sg13g2_pr/cap_cpara.sym} 1200 1540 0 0 {name=CW_ptrim model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 1510 0 0 {name=l255 lab=ptrim}
 C {lab_pin.sym} 1200 1570 0 0 {name=l256 lab=vss}
+C {symbols/lv_nmos.sym} 1600 1540 0 0 {name=MNS w=1.6u l=16u ng=1 as=5.44e-13 ad=5.44e-13 ps=3.88u pd=3.88u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1510 0 0 {name=l257 lab=ref_lo}
+C {lab_pin.sym} 1580 1540 0 0 {name=l258 lab=ibias}
+C {lab_pin.sym} 1620 1570 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 1640 1540 0 0 {name=l260 lab=vss}
+T {R0 current: 2.5 uA from the bench current, long L against the supply} 1650 1576 0 0 0.12 0.12 {layer=8}
