@@ -336,10 +336,10 @@ C {lab_pin.sym} 1180 1380 0 0 {name=l226 lab=pbias}
 C {lab_pin.sym} 1220 1350 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 1240 1380 0 0 {name=l228 lab=vdd}
 T {5 uA, feeds the sink and MNV, so its own supply dependence drops out} 1250 1416 0 0 0.12 0.12 {layer=8}
-C {sg13g2_pr/rppd.sym} 1600 1380 0 0 {name=R0 w=0.5e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 1380 0 0 {name=R0 w=0.5e-6 l=8.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 1350 0 0 {name=l229 lab=ref_hi}
 C {lab_pin.sym} 1600 1410 0 0 {name=l230 lab=ref_lo}
-T {3.7 kOhm: 9.3 mV across the replica pair, rppd at 170 ppm/K} 1650 1416 0 0 0.12 0.12 {layer=8}
+T {4.3 kOhm: 11 mV across the replica pair, rppd at 170 ppm/K} 1650 1416 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_nmos.sym} 2000 1380 0 0 {name=MNV w=1u l=4u ng=1 as=3.4e-13 ad=3.4e-13 ps=2.68u pd=2.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1350 0 0 {name=l231 lab=ref_hi}
 C {lab_pin.sym} 1980 1380 0 0 {name=l232 lab=ref_hi}
@@ -357,13 +357,13 @@ C {lab_pin.sym} 2820 1350 0 0 {name=l239 lab=rep_a}
 C {lab_pin.sym} 2780 1380 0 0 {name=l240 lab=rep_b}
 C {lab_pin.sym} 2820 1410 0 0 {name=l241 lab=vss}
 C {lab_pin.sym} 2840 1380 0 0 {name=l242 lab=vss}
-C {symbols/lv_nmos.sym} 0 1540 0 0 {name=MNU w=1.1u l=8u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88u pd=2.88u model=sg13_lv_nmos spiceprefix=X}
+C {symbols/lv_nmos.sym} 0 1540 0 0 {name=MNU w=0.8u l=8u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 0 {name=l243 lab=rep_a}
 C {lab_pin.sym} -20 1540 0 0 {name=l244 lab=rep_a}
 C {lab_pin.sym} 20 1570 0 0 {name=l245 lab=vss}
 C {lab_pin.sym} 40 1540 0 0 {name=l246 lab=vss}
-T {takes gm_rep x 9.3 mV, sized to hold rep_a at the level of rep_b} 50 1576 0 0 0.12 0.12 {layer=8}
-C {symbols/lv_nmos.sym} 400 1540 0 0 {name=MNU2 w=1.1u l=8u ng=1 as=3.74e-13 ad=3.74e-13 ps=2.88u pd=2.88u model=sg13_lv_nmos spiceprefix=X}
+T {takes gm_rep x V0 at the current density of MNRB, so rep_a tracks rep_b over temperature} 50 1576 0 0 0.12 0.12 {layer=8}
+C {symbols/lv_nmos.sym} 400 1540 0 0 {name=MNU2 w=0.8u l=8u ng=1 as=2.72e-13 ad=2.72e-13 ps=2.28u pd=2.28u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1510 0 0 {name=l247 lab=ptrim}
 C {lab_pin.sym} 380 1540 0 0 {name=l248 lab=rep_a}
 C {lab_pin.sym} 420 1570 0 0 {name=l249 lab=vss}
@@ -373,7 +373,7 @@ C {lab_pin.sym} 820 1570 0 0 {name=l251 lab=ptrim}
 C {lab_pin.sym} 780 1540 0 0 {name=l252 lab=ptrim}
 C {lab_pin.sym} 820 1510 0 0 {name=l253 lab=vdd}
 C {lab_pin.sym} 840 1540 0 0 {name=l254 lab=vdd}
-T {trim reference: 11 units, unit fingers of 0.57 um} 850 1576 0 0 0.12 0.12 {layer=8}
+T {trim reference: 11 units, unit fingers of 0.57 um, unit 0.24 mV at 27 C} 850 1576 0 0 0.12 0.12 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1200 1540 0 0 {name=CW_ptrim model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 1510 0 0 {name=l255 lab=ptrim}
 C {lab_pin.sym} 1200 1570 0 0 {name=l256 lab=vss}
