@@ -46,13 +46,13 @@ C {lab_pin.sym} 1620 130 0 0 {name=l17 lab=pre_n}
 C {lab_pin.sym} 1580 100 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 1620 70 0 0 {name=l19 lab=tail}
 C {lab_pin.sym} 1640 100 0 0 {name=l20 lab=vdd}
-T {input pair: 48 um2 for sigma(Vos) near 0.45 mV, about 0.2 pF on each OTA output} 1650 136 0 0 0.12 0.12 {layer=8}
+T {input pair: 48 um2 for sigma(Vos) near 0.45 mV, 0.29 pF on each OTA output} 1650 136 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_pmos.sym} 2000 100 0 0 {name=MP2 w=64u l=750n ng=16 as=12.24e-12 ad=10.88e-12 ps=78.12u pd=69.44u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 130 0 0 {name=l21 lab=pre_p}
 C {lab_pin.sym} 1980 100 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 2020 70 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 2040 100 0 0 {name=l24 lab=vdd}
-T {input pair: 48 um2 for sigma(Vos) near 0.45 mV, about 0.2 pF on each OTA output} 2050 136 0 0 0.12 0.12 {layer=8}
+T {input pair: 48 um2 for sigma(Vos) near 0.45 mV, 0.29 pF on each OTA output} 2050 136 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_nmos.sym} 2400 100 0 0 {name=MND1 w=2.25u l=3u ng=1 as=7.65e-13 ad=7.65e-13 ps=5.18u pd=5.18u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 70 0 0 {name=l25 lab=pre_n}
 C {lab_pin.sym} 2380 100 0 0 {name=l26 lab=pre_n}
