@@ -60,17 +60,20 @@ ibp2     vss       bp2i      dc 0 ac 0
 * DC paths
 *=======================================================================
 * The summing nodes and CAZ only hold charge in the hold and dump
-* networks. 1 GOhm across each CF and from CAZ to VCM sets their
-* operating point, with corners far below every crossover.
-rdcp     snn       outp      1G
-rdcn     snp       outn      1G
+* networks. 100 MOhm across each CF and 1 GOhm from CAZ to VCM set
+* their operating point, with corners far below every crossover. Across
+* CF 1 GOhm against the 10 GOhm shunts left the summing nodes 60 to
+* 100 mV under VCM, and the tail current, so the output common mode,
+* followed them.
+rdcp     snn       outp      100Meg
+rdcn     snp       outn      100Meg
 rcazp    xint.cazp vcm       1G
 rcazn    xint.cazn vcm       1G
 
-* The switched-capacitor CMFB settles with cmo - pb = outcm - VCM. This
+* The switched-capacitor CMFB settles with cmo - pc = outcm - VCM. This
 * unit-gain level shift holds cmo there through 10 MOhm, which swamps the
 * off-switch leakage, and its gain matches the capacitive path it parallels.
-ecmdc    cm_dc     vss       vol='v(xint.pb) + (v(outp) + v(outn)) / 2 - v(vcm)'
+ecmdc    cm_dc     vss       vol='v(xint.pc) + (v(outp) + v(outn)) / 2 - v(vcm)'
 rcmdc    cm_dc     cmfbo     10Meg
 
 *=======================================================================
