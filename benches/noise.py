@@ -11,14 +11,16 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from esphal import measure, ngspice
 from esphal.measure import LSB, RecordError
 from esphal.ngspice import ROOT, Setup
 
-EVENTS = ["a_charge", "b_clear", "share", "csr", "css", "cf_reset", "dump1", "dump", "hold", "null",
-          "comparator"]
+PERIOD = 125e-9
+EVENTS = ["a_charge", "b_clear", "share", "csr", "css", "cf_reset", "dump1", "dump", "hold", "null"]
 
 # The null moves CAZ by Cu/(Cu + CAZ) of each sample, which averages its
 # noise over about 30 conversions, and the auxiliary pair refers CAZ's
@@ -27,16 +29,35 @@ UPDATE = 1 / 16
 AUXILIARY_RATIO = 1 / 10
 
 
-def code_noise(sigma, code, comparator):
+def cds_rms(path, spacing=PERIOD):
+    """The rms of a noise's difference over two samples one period apart, from its spectrum.
+
+    The difference passes |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T) of the
+    noise power, so what drifts slower than the period cancels.
+    """
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{Path(path).name}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise RecordError(f"{Path(path).name}: not a frequency and density table")
+    frequency, density = table[:, 0], table[:, 1]
+    if np.any(np.diff(frequency) <= 0):
+        raise RecordError(f"{Path(path).name}: frequencies must rise")
+    power = density ** 2 * 4 * np.sin(math.pi * frequency * spacing) ** 2
+    return math.sqrt(float(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
+
+
+def code_noise(sigma, code):
     """Input-referred rms noise in volts for one code, from each event's frozen rms."""
     weights = measure.event_weights(measure.dump_signs(code))
     null = sigma["null"] * math.sqrt(UPDATE / (2 - UPDATE)) * AUXILIARY_RATIO
-    events = [(sigma["csr"], 1.0), (sigma["css"], 1.0), (sigma["cf_reset"], 1.0),
+    events = [(sigma["cds"], 1.0), (sigma["csr"], 1.0), (sigma["css"], 1.0), (sigma["cf_reset"], 1.0),
               (sigma["a_charge"], weights["reference"]), (sigma["b_clear"], weights["reference"]),
               (sigma["hold"], 1.0), (null, sum(weights["dumps"]))]
     events += [(sigma["share"], weight) for weight in weights["shares"]]
     events += [(sigma["dump1"] if k == 0 else sigma["dump"], weight) for k, weight in enumerate(weights["dumps"])]
-    return measure.input_noise_lsb(events, comparator) * LSB
+    return measure.input_noise_lsb(events) * LSB
 
 
 def main():
@@ -51,17 +72,17 @@ def main():
         raise RecordError(f"the noise deck printed no {missing}") from None
     if gain <= 1:
         raise RecordError(f"preamplifier gain {gain:.3g} is not a gain")
-    comparator = sigma["comparator"] / gain
+    sigma["hold"] /= gain
+    sigma["cds"] = cds_rms(setup.folder / "cds_spectrum.txt")
 
     # -- every code, the worst kept ----------------------------------------------------
-    noise = [code_noise(sigma, code, comparator) for code in range(measure.FULL_SCALE_CODE + 1)]
+    noise = [code_noise(sigma, code) for code in range(measure.FULL_SCALE_CODE + 1)]
     worst = max(range(len(noise)), key=noise.__getitem__)
 
     unit = math.sqrt(measure.BOLTZMANN * (setup.temp + 273.15) / 1.5e-12)
     print("note: noise is an estimate from .noise of each event's network, not a periodic noise analysis")
-    for event in EVENTS:
+    for event in ["cds"] + EVENTS:
         print(f"{event}_uv = {sigma[event] * 1e6:.2f}")
-    print(f"comparator_input_uv = {comparator * 1e6:.2f}")
     print(f"dump_factor = {(sigma['dump'] / unit) ** 2 / 2:.3f}")
     print(f"worst_code = {worst}")
     print(f"best_code_lsb = {min(noise) / LSB:.4f}")

@@ -18,8 +18,8 @@ vck2     ck2       0  0
 vck2_b   ck2_b     0  {vdd}
 vrtp     rtp       0  0
 vrtp_b   rtp_b     0  {vdd}
-vbcm     bcm       0  0
-vbcm_b   bcm_b     0  {vdd}
+vbcr     bcr       0  0
+vbcr_b   bcr_b     0  {vdd}
 vstp     stp       0  0
 vstp_b   stp_b     0  {vdd}
 vsbs     sbs       0  0
@@ -48,3 +48,5 @@ vdsb     dsb       0  0
 vdsb_b   dsb_b     0  {vdd}
 vbcl     bcl       0  0
 vbcl_b   bcl_b     0  {vdd}
+vbcs     bcs       0  0
+vbcs_b   bcs_b     0  {vdd}
