@@ -13,7 +13,7 @@ SEEDS    ?= 20
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl test typical trim corners crossed mismatch null signoff clean
+.PHONY: all setup build netlists rtl test typical trim corners crossed mismatch null comparator signoff clean
 
 all: build
 
@@ -64,7 +64,11 @@ crossed: build
 # After the sweep, make null SEED=N runs five conversions after reset on the
 # sample whose halving bench printed the largest node error.
 mismatch: build
-	signoff sim $(CONFIG) offset halving transfer --samples $(SEEDS)
+	signoff sim $(CONFIG) halving transfer --corner tt --samples $(SEEDS)
+	signoff sim benches/extra.toml offset --corner tt --samples $(SEEDS)
+
+comparator: build
+	signoff sim benches/extra.toml comparator
 
 null: build
 	$(PYTHON) benches/null_settle.py --seed $(SEED)

@@ -76,4 +76,6 @@ bcode    code      0  v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
 + + 16*v(code4) + 32*v(code5) + 64*v(code6) + 128*v(code7) + 256*v(code8)
 + + 512*v(code9)) / {vdd}
 
-.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7
+* KLU solves the macro's matrix about 15 % faster in a transient, and moved
+* a residue by 5 uV at tt; the .noise benches keep the default solver.
+.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7 klu

@@ -2,8 +2,8 @@
 *-----------------------------------------------------------------------
 * power.sp : supply power over one conversion frame
 *-----------------------------------------------------------------------
-* The frame of conversion 1 is measured, after the reset and one whole
-* conversion. The bench current and the references come from outside the
+* The frame of the first conversion after the reset is measured. The bench
+* current and the references come from outside the
 * supply and are not counted; the sequencer runs as logic and its own power
 * is not simulated.
 
@@ -11,10 +11,10 @@
 .include ../spice/macro.sp
 .include ../spice/column.sp
 .include macro_bench.sp
-.param vin=0.2 first_cycle=937.5n
+.param vin=0.2
 
 .save i(bvdd)
-.tran 1n 3.9475u
-.meas tran supply_a avg i(bvdd) from=2.4375u to=3.9375u
+.tran 1n {first_cycle + 1.51u}
+.meas tran supply_a avg i(bvdd) from={first_cycle} to={first_cycle + 1.5u}
 .meas tran total_mw param='-supply_a * vdd * 1e3'
 .end
