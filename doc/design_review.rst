@@ -225,9 +225,9 @@ entered as below, with the test or run that covers each.
        saturation and the NMOS booster gained 26 dB, so the gain was 73.6 dB
        at rest at tt and lower at the output's low extreme.
      - blocks the OTA gain, typical transfer and halving rows
-     - Common mode at 0.45 V, sink and cascode with margin at the low
-       extreme at ss_cold, stronger NMOS boosters; the gain is read at rest
-       and at VCM +/- 0.125 V per side.
+     - Common mode at 0.45 V, a 192 um input pair, sinks of 73 um/1 um, and
+       NMOS boosters made folded cascodes of 40 to 46 dB; the gain is read
+       at rest and at VCM +/- 0.125 V per side.
      - ota bench at every corner (dc_gain_db is the worst of the networks
        at rest and at both extremes)
    * - T2
@@ -255,8 +255,9 @@ entered as below, with the test or run that covers each.
      - risks every landing
      - The transfer bench runs its trim and end points side by side and
        its nine centres in three transients; the offset bench runs its
-       conditions side by side; reltol 1e-3 was tried against 1e-4 and
-       kept out (slower and 0.1 LSB off in a residue).
+       conditions side by side and, at eight samples, outside CI; reltol
+       1e-3 was tried against 1e-4 and kept out (slower, and a residue
+       50 uV off); KLU is used in the steered transients.
      - run times in the README, from the rehearsal of the whole CI
    * - T5
      - The leaf schematics were written by scripts through a schematic
@@ -273,8 +274,8 @@ entered as below, with the test or run that covers each.
        strobe against the comparator's threshold, which a conversion on a
        reference cut to a sixteenth brackets between its strobes' residues
        to LSB/16.
-     - offset bench (resolution_lsb printed, 0.1 LSB required);
-       tests/test_measure.py for the bracket and the offset
+     - offset bench (resolution_lsb printed, 0.1 LSB required), outside
+       CI; tests/test_measure.py for the bracket and the offset
    * - T7
      - The README's commands ran the whole sign-off, and make typical took
        about an hour.
@@ -293,7 +294,8 @@ entered as below, with the test or run that covers each.
    * - T9
      - Weak-inversion sinks would raise the noise factor to about 4.
      - blocks the noise row
-     - Sinks at a lower gm/I than the input pair; n_f printed.
+     - A small PMOS source current and sinks at a lower gm/I than the
+       input pair; n_f printed (2.15 to 2.21 at the corners).
      - ota bench (noise_factor at every corner); noise bench at 80 C
    * - T10
      - A null complete after reset still sums several terms of summing-node
@@ -306,8 +308,11 @@ entered as below, with the test or run that covers each.
      - The LSB strobe and the null's switches shared cycle 0's phase-1
        edge, so the latch could take the sign of the null's first step.
      - risks the transfer rows on mismatch samples
-     - The null's switches close on a delayed copy of phase 1.
-     - phase generator's delay read at ss_cold; transfer bench
+     - The null's switches close on a copy of phase 1 delayed by four delay
+       gates: 2.24 ns after the strobe against the latch's 1.28 ns for a
+       0.1 LSB input at ss_cold.
+     - the delay read at ss_cold with the bias, comparator and phase
+       generator; transfer bench
    * - T12
      - Trim-mode strobes disagree once the summing-node error is not zero,
        and the routine and the benches read different strobes.
@@ -319,6 +324,8 @@ entered as below, with the test or run that covers each.
      - The comparator's offset sigma was 1.05 mV, and its trim voltage
        drifted with the preamplifier's gm over temperature.
      - risks the residual offset row
-     - A larger input pair, and a trim current that tracks the
-       preamplifier's gm.
-     - comparator bench; offset bench over 8 samples
+     - A 64 um/0.75 um input pair (sigma 0.83 mV over 20 samples), and a
+       trim current from a replica pair at the preamplifier's density that
+       sees a fixed voltage, so each step moves 4 to 5 % over temperature.
+     - comparator bench (make comparator); offset bench over 8 samples
+       (make mismatch)

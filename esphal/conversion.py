@@ -115,18 +115,25 @@ class Column:
         return Result(self._finish(), residue, probes)
 
     def record(self, vin, then=None):
-        """Convert one input and read the residue before, and the decision after, each strobe."""
+        """Convert one input and read the residue before, and the decision of, each strobe.
+
+        The SR latch holds each decision until the next strobe, so it is read
+        with the next residue, and the last one is the code's LSB. One stop a
+        strobe: a stop 20 ns after the strobe, then a run across the falling
+        edge, ended in "timestep too small" at node ibias in two runs.
+        """
         self._start(vin, then)
         residues, decisions = [], []
         for cycle in STROBES:
-            moment = cycle_start(self.count, cycle)
-            self.session.run_to(moment - 1.5e-9)
+            self.session.run_to(cycle_start(self.count, cycle) - 1.5e-9)
+            if residues:
+                decisions.append(self.decision())
             residues.append(self.session.value(f"{OUTP} - {OUTN}"))
-            self.session.run_to(moment + 20e-9)
-            decisions.append(self.decision())
             if cycle == MODE_CHANGE:
                 self._mode_change()
-        return Result(self._finish(), residues[-1]), residues, decisions
+        code = self._finish()
+        decisions.append(bool(code & 1))
+        return Result(code, residues[-1]), residues, decisions
 
     def decision(self):
         """The comparator's SR latch, read as high or low."""

@@ -65,35 +65,40 @@ reason.
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which judges every row of the specification), xschem, ngspice 45
 with its Icarus cosimulation (ivlng), Icarus Verilog, Python 3.11 and the
-IHP SG13G2 PDK in `$PDK_ROOT`. Two commands set up the project and run the
-main job:
+IHP SG13G2 PDK in `$PDK_ROOT`. Two commands set up the project and run its
+main job, then its tests:
 
 ```
-make setup      # Python packages, leaf netlists and the sequencer
-make signoff    # tests, then signoff run and the pending list
+make setup typical   # Python packages, netlists and sequencer, then nine conversions at tt
+make test            # unit tests of the measurements, the trim routine and the benches' searches
 ```
 
-The test command alone is `make test`. In a fresh clone of this session,
-`make trim SEED=7` chose the trim setting 24 (TRIM code 56) and printed a
-residual of 0.471 LSB at 27 C and 1.2 V; that figure counts one trim step
-as a fine step of 0.23 mV, while setting 24 lies in the coarse segment, so
-the true bound is nearer 1.7 LSB. Continuous integration runs
-`.ci/run`, which does the same from a clean clone.
+`make typical` runs the transfer bench at tt through `signoff sim`: the
+trim at 27 C and the end points side by side, then the nine centres in
+three transients side by side, and it prints each code against its ideal
+code and its own wall time (about 50 minutes on this machine with other
+runs sharing the cores). Continuous integration runs `.ci/run`, which
+does the same set-up and tests from a clean clone, then `signoff run` of
+the whole configuration, and prints `signoff/pending`.
 
 ## 3. Make targets
 
-The targets below drive the work. Each simulation target runs signoff's own
-benches through `signoff sim`, so its figures are the ones signed off.
+The targets below drive the work. Each simulation target runs the
+project's benches through `signoff sim`, so its figures are the ones
+signed off.
 
 | Target | What it does |
 |---|---|
 | `make setup` | installs the pinned Python packages and builds everything |
 | `make build` | netlists the xschem cells and compiles the sequencer for cosimulation |
-| `make test` | runs the unit tests of the measurements and the trim routine |
-| `make typical` | one column converts nine inputs across the range at tt and prints each code against its ideal code (about an hour) |
-| `make trim SEED=7` | trims one mismatch sample at 27 C and 1.2 V and prints the chosen code and the residual offset (about 30 minutes) |
+| `make test` | runs the unit tests |
+| `make typical` | the transfer bench at tt, each code against its ideal code, with its wall time |
+| `make trim SEED=7` | the production trim on one mismatch sample at 27 C and 1.2 V, then the residual offset in volts |
 | `make corners` | the transfer and block benches at every corner of their rows |
-| `make mismatch SEEDS=20` | the offset and halving benches over that many mismatch samples |
+| `make crossed` | each block's shortest bench at three crossed corners (`benches/crossed.toml`) |
+| `make mismatch SEEDS=20` | the halving and transfer benches over that many samples, and the offset bench (`benches/extra.toml`) |
+| `make null SEED=N` | five conversions after reset on one sample, with the summing-node error of every dump |
+| `make comparator` | the comparator's own bench: offset, trim table, decision time, noise |
 | `make signoff` | tests, then the whole sign-off run |
 
 ## 4. Repository
@@ -105,7 +110,7 @@ The layout follows one block per folder level.
 | `cells/` | leaf cells: xschem schematics, the sources of every cell |
 | `spice/` | the column with its sequencer, the macro with its row load, the pixel model |
 | `rtl/` | the conversion sequencer and its cosimulation wrapper |
-| `benches/` | the sign-off benches and their scripts |
+| `benches/` | the sign-off benches and their scripts, and two designing configurations (crossed corners, benches outside CI) |
 | `esphal/` | measurements, the trim routine and the steered-transient driver |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
