@@ -224,3 +224,39 @@ so KLU is used in the steered benches. The offset bench, eight samples of
 five steered transients, no longer fits CI beside the transfer bench and
 runs outside it.
 
+
+18. Transfer after the repairs
+------------------------------
+
+In run R2 the transfer bench read 2 LSB at tt: after the trim (setting -2)
+and the end-point gain (0.994), the centres 256 to 1008 read one code low
+and 640 two, a bow with both end points exact, where the first cut read
+1 LSB. The ff corners read 1 and 0 LSB. The slow corners failed outright:
+the end-point gain read 0.939 at ss_hot and 0.894 at ss_cold, and the codes
+ran 50 to 100 high (177 LSB at ss_cold). A steered run at ss_hot on the
+merged sequencing had already shown millivolts left on the summing nodes
+after each dump, so the dumps do not settle in 55 ns at the slow corners;
+the wider input pair doubled the summing nodes' gate capacitance, which
+lowers the feedback factor and the loop's bandwidth. The settling of each
+dump at ss_hot and the tt bow are the next steps. This is the second
+attempt on both transfer rows.
+
+19. OTA phase margin with the new comparator
+--------------------------------------------
+
+The OTA was sized with the first cut's comparator on its outputs, and its
+ota bench read 60.3 deg at ff_hot. The new comparator's input pair doubled
+its input capacitance (0.14 to 0.29 pF a side), and run R2 read 59.89 deg
+at ff_hot against 60. The compensation has to be taken again with the
+final load.
+
+20. Offset bench stopped by the simulator
+-----------------------------------------
+
+Both runs of the offset bench in this session (one on the first cut at
+VCM 0.45 V, one on the merged repairs, tt sample 1) stopped with
+"timestep too small" at node ibias, at the falling clock edge of cycle 5
+of the conversion on the reduced reference, right after a stop 20 ns past
+the strobe. The strobe record now stops once a strobe, 1.5 ns before it,
+and reads each decision with the next residue; it has not been run again,
+so the residual offset has no figure from this session.

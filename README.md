@@ -20,41 +20,41 @@ column's reference pair only once per conversion.
 ## 1. Results
 
 The table gives the state of each row of the specification. Every figure
-names the run that made it and comes from the schematic (transistor-level
-netlists of the xschem cells, with junction areas and estimated wire loads)
-unless it says otherwise. No layout is drawn yet, so no figure is extracted,
-and the model is not built yet.
-
-The run named R1 is `signoff run signoff/esphal.toml` in a clean clone of
-commit 17a75cd with an empty HOME, with the offset bench of the next commit
-copied in, started on 2026-12-19 at 23:47 on this machine. The table gives
-the worst value over the row's corners or samples.
+comes from the schematic (transistor-level netlists of the xschem cells,
+with junction areas and estimated wire loads); no layout is drawn yet and
+the model is not built yet. Run R2 is `.ci/run` in a clean clone of commit
+fb37d74 with an empty HOME, started on 2026-12-20 at 13:30 on this
+machine, with up to four other simulations sharing the cores in its first
+35 minutes. The table gives the worst value over the row's corners or
+samples.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 1 LSB (1008 reads 1009, eight codes exact) | tt | R1, schematic | not met |
-| Transfer error, every corner | at most 2 LSB | 45 LSB | ss_cold (25 ss_hot, 8 ff_hot, 4 ff_cold, 1 tt) | R1, schematic | not met |
+| Transfer error, typical | at most 0.75 LSB | 2 LSB (640 reads 638, six centres one low) | tt | R2 | not met |
+| Transfer error, every corner | at most 2 LSB | 177 LSB | ss_cold (73 ss_hot, 2 tt, 1 ff_cold, 0 ff_hot) | R2 | not met |
 | Model agreement | at most 1 LSB | model not built | | | not built |
-| OTA DC gain | at least 80 dB | 70.7 dB | ss_hot (74.9 at ff_cold) | R1, schematic | not met |
-| OTA phase margin | at least 60 deg | 73.0 deg | ff_hot | R1, schematic | met |
-| CMFB phase margin | at least 45 deg | 89.2 deg | ss_hot | R1, schematic | met |
-| Booster phase margin | at least 45 deg | 64.3 deg | ss_cold | R1, schematic | met |
-| Halving ratio | at most 0.1 % | 0.70 % | tt, worst of 20 samples (0.047 % without mismatch) | R1, schematic | not met |
-| Residual offset | at most 1.5 LSB | no figure (drift beyond the search) | tt, 8 samples | R1, schematic | not met |
-| Buffer phase margin | at least 45 deg | 45.7 deg | ff_cold | R1, schematic | met |
-| Start-up | at most 5 us | 1.29 us | ff_hot (1.16 at tt) | R1, schematic | met |
+| OTA DC gain | at least 80 dB | 90.0 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R2 | met |
+| OTA phase margin | at least 60 deg | 59.89 deg | ff_hot (61.1 ff_cold) | R2 | not met |
+| CMFB phase margin | at least 45 deg | 74.5 deg | ss_cold | R2 | met |
+| Booster phase margin | at least 45 deg | 47.7 deg | ff_cold | R2 | met |
+| Halving ratio | at most 0.1 % | 0.239 % | tt, worst of 20 samples (0.170 and 0.154 % on two more, the rest 0.04 to 0.09 %) | R2 | not met |
+| Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
+| Buffer phase margin | at least 45 deg | 45.72 deg | ff_cold | R2 | met |
+| Start-up | at most 5 us | 1.161 us | tt, ff_cold and ff_hot (0.91 ss_hot, 0.79 ss_cold) | R2 | met |
 | DNL, INL | 0.9 and 1.5 LSB | model not built | | | not built |
-| Noise at 80 C | at most 1 LSB | bench not built | | | not built |
-| Power | at most 1.1 mW | 0.756 mW | tt | R1, schematic | met |
+| Noise at 80 C | at most 1 LSB | 2.47 LSB | ff_hot (2.12 tt, 1.92 ss_hot), worst code 340 | R2, estimate from .noise | not met |
+| Power | at most 1.1 mW | 0.917 mW | tt | R2 | met |
 | Sequencer bench and flow | 0 failures, no violation, slack of 0 or more | not built | | | not built |
 
-The first cut converts at tt within one code. The misses have two causes,
-which the design failures document gives in full: the OTA's DC gain of about 74 dB
-leaves a summing-node error that B carries into the next share, and the
-offset trimmed at 27 C moves with the corner because the CMFB holds the
-output common mode only to a mirror-ratio error. A planted fault (the
-reference buffer's output capacitor drawn at a tenth of its side) is caught
-by the buffer phase margin row.
+The OTA bench also prints the noise factor (2.15 to 2.21 at the corners)
+and the output common-mode error, which reads up to 48 mV at ff_cold
+against the 10 mV aimed at. The comparator's own bench (`make comparator`,
+run on its branch at commit dc79d37) gave an offset sigma of 0.83 mV over
+20 samples, trim steps of 0.19 to 0.27 mV near zero that move 4 to 5 % over
+temperature, and a decision in 1.57 ns at ss_cold for a 0.1 LSB input.
+The ff corners convert within one code, the slow corners do not settle
+their dumps, and the tt transfer keeps a bow of up to 2 LSB; the design
+failures document gives the causes found so far.
 
 Only a `SIGNOFF PASS` from `signoff run` signs the design off. A run that
 ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`, with its
@@ -118,16 +118,16 @@ The layout follows one block per folder level.
 
 ## 5. Run time
 
-A transistor-level conversion of the macro (about 600 PSP devices, the
-sequencer cosimulated) takes about 150 s of one thread at tt: the
-steered-transient diagnostic runs of this session converted at 100 to 110 s
-of CPU per microsecond of simulated time with no other load. The benches
-therefore run their conversions back to back in one transient each, with one
-reset and one discarded conversion per transient.
-
-Run R1 took 84 minutes in all, 83 of them in the specification check, on
-8 cores; other simulations shared the cores for its first half hour. The
-transfer bench at ss_cold was the longest path, because every transfer run
-holds two steered transients of about 20 conversions in all. That is well
-above the 30 minutes aimed at, and the conversion count of the transfer and
-offset benches is where time can be saved.
+The repaired column simulates at 130 to 160 s of one thread per simulated
+microsecond at tt, about three times the first cut, because each of the
+three repairs slowed the transient on its own (the design failures
+document, entry 17). Run R2 took 97 minutes (5816 s) in all on 8 cores. Its CPU time per
+bench, summed over the ngspice processes of each bench, was: transfer 421 minutes, halving 141, start-up 77, ota 39, power 10, noise 8, buffer under 1 (696 CPU-minutes in all; the monitor sampled every 10 s, so the short AC runs are under-counted). The
+transfer bench sets the wall time: its trim (six conversions at 27 C) and
+its three centre transients form a chain of about 17 us of transient at
+every corner, and the five corners run side by side. The whole CI is
+above the 45 minutes aimed at for the schematic, and the offset bench runs
+outside it (`make mismatch`) for that reason. R2 ended in SIGNOFF FAIL only
+because the pending list of its commit was the first cut's: it still held
+the OTA gain row, now met, and lacked the OTA phase margin row; the next
+commit lists exactly the 13 rows that R2 failed.
