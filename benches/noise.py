@@ -16,7 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from esphal import measure, ngspice
-from esphal.measure import LSB, RecordError
+from esphal.measure import RecordError
 from esphal.ngspice import ROOT, Setup
 
 PERIOD = 125e-9
@@ -30,26 +30,18 @@ AUXILIARY_RATIO = 1 / 10
 
 
 def cds_rms(path, spacing=PERIOD):
-    """The rms of a noise's difference over two samples one period apart, from its spectrum.
-
-    The difference passes |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T) of the
-    noise power, so what drifts slower than the period cancels.
-    """
+    """The CDS-filtered rms of the spectrum that the deck wrote."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise RecordError(f"{Path(path).name}: {error}") from None
-    if table.shape[1] != 2 or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+    if table.ndim != 2 or table.shape[1] != 2:
         raise RecordError(f"{Path(path).name}: not a frequency and density table")
-    frequency, density = table[:, 0], table[:, 1]
-    if np.any(np.diff(frequency) <= 0):
-        raise RecordError(f"{Path(path).name}: frequencies must rise")
-    power = density ** 2 * 4 * np.sin(math.pi * frequency * spacing) ** 2
-    return math.sqrt(float(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
+    return measure.difference_rms(table[:, 0], table[:, 1], spacing)
 
 
 def code_noise(sigma, code):
-    """Input-referred rms noise in volts for one code, from each event's frozen rms."""
+    """Input-referred rms noise in LSB for one code, from each event's frozen rms."""
     weights = measure.event_weights(measure.dump_signs(code))
     null = sigma["null"] * math.sqrt(UPDATE / (2 - UPDATE)) * AUXILIARY_RATIO
     events = [(sigma["cds"], 1.0), (sigma["csr"], 1.0), (sigma["css"], 1.0), (sigma["cf_reset"], 1.0),
@@ -57,7 +49,7 @@ def code_noise(sigma, code):
               (sigma["hold"], 1.0), (null, sum(weights["dumps"]))]
     events += [(sigma["share"], weight) for weight in weights["shares"]]
     events += [(sigma["dump1"] if k == 0 else sigma["dump"], weight) for k, weight in enumerate(weights["dumps"])]
-    return measure.input_noise_lsb(events) * LSB
+    return measure.input_noise_lsb(events)
 
 
 def main():
@@ -85,8 +77,8 @@ def main():
         print(f"{event}_uv = {sigma[event] * 1e6:.2f}")
     print(f"dump_factor = {(sigma['dump'] / unit) ** 2 / 2:.3f}")
     print(f"worst_code = {worst}")
-    print(f"best_code_lsb = {min(noise) / LSB:.4f}")
-    print(f"input_lsb = {noise[worst] / LSB:.4f}")
+    print(f"best_code_lsb = {min(noise):.4f}")
+    print(f"input_lsb = {noise[worst]:.4f}")
 
 
 if __name__ == "__main__":

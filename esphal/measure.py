@@ -230,6 +230,22 @@ def settle_time(time, value, final, tolerance, start=0.0):
 DUMPS = 10
 
 
+def difference_rms(frequency, density, spacing):
+    """Rms of the difference of two samples of a noise taken spacing apart, from its density.
+
+    The difference passes |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T) of the
+    noise power, so what drifts slower than the spacing cancels.
+    """
+    frequency = _finite(frequency, "frequency")
+    density = _finite(density, "noise density")
+    if frequency.shape != density.shape or frequency.size < 2 or spacing <= 0:
+        raise RecordError("frequency and density differ in length, or the spacing is not positive")
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise RecordError("frequencies must rise and densities must not be negative")
+    power = density ** 2 * 4 * np.sin(math.pi * frequency * spacing) ** 2
+    return math.sqrt(float(np.sum(np.diff(frequency) * (power[1:] + power[:-1]) / 2)))
+
+
 def dump_signs(code):
     """Sign of each of the ten dumps that convert a code, -1 for a subtraction.
 

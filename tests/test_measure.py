@@ -297,6 +297,32 @@ def test_event_weights_refuse_garbled_signs():
         measure.event_weights([-1] * 9 + [0])
 
 
+def test_difference_rms_of_white_noise():
+    # white noise up to many times 1/T: the difference of two samples has twice the power
+    frequency = np.linspace(0, 1e10, 200001)
+    density = np.full_like(frequency, 1e-8)
+    rms = measure.difference_rms(frequency, density, 125e-9)
+    assert rms == pytest.approx(math.sqrt(2 * 1e-16 * 1e10), rel=1e-3)
+
+
+def test_difference_rms_cancels_slow_noise():
+    frequency = np.linspace(0, 1e5, 1001)
+    density = np.full_like(frequency, 1e-6)
+    slow = measure.difference_rms(frequency, density, 125e-9)
+    assert slow < 0.05 * math.sqrt(2 * 1e-12 * 1e5)
+
+
+def test_difference_rms_refuses_garbled_records():
+    with pytest.raises(RecordError):
+        measure.difference_rms([1e6, 1e5], [1e-8, 1e-8], 125e-9)
+    with pytest.raises(RecordError):
+        measure.difference_rms([1e5, 1e6], [1e-8], 125e-9)
+    with pytest.raises(RecordError):
+        measure.difference_rms([1e5, 1e6], [1e-8, float("nan")], 125e-9)
+    with pytest.raises(RecordError):
+        measure.difference_rms([1e5, 1e6], [1e-8, 1e-8], 0)
+
+
 def test_noise_adds_in_power():
     events = [(3 * LSB / 10, 1.0), (4 * LSB / 10, 1.0)]
     assert measure.input_noise_lsb(events) == pytest.approx(0.5)
