@@ -4,6 +4,7 @@
 
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := integrator comparator reference_buffer bias phase_generator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
@@ -13,7 +14,7 @@ SEEDS    ?= 20
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl test typical trim corners crossed mismatch null comparator signoff clean
+.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator signoff clean
 
 all: build
 
@@ -21,7 +22,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	$(MAKE) build
 
-build: netlists rtl
+build: netlists rtl layout
 
 # -- leaf cells --------------------------------------------------------------
 # xschem needs a settings folder in HOME, and a memory undo buffer when many
@@ -34,6 +35,21 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $*' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
 netlists: $(NETLISTS)
+
+# -- integrator layout -------------------------------------------------------
+# LVS compares the layout with the schematic less its cap_cpara wire loads
+# (Xw_*), which the extracted netlist replaces.
+build/netlist/integrator_drawn.spice: build/netlist/integrator.spice
+	grep -v '^Xw_' $< > $@
+
+# Magic leaves the rppd's EXTBlock out of its GDS; extblock.py adds it.
+build/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout, see build/layout/magic.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout: build/layout/integrator.gds build/netlist/integrator_drawn.spice
 
 # -- sequencer ---------------------------------------------------------------
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
