@@ -171,20 +171,25 @@ foreach net sample dump1 dump hold
   alter @vdmn[acphase] = 180
   alter @vdmp[acmag] = 1
   alter @vdmn[acmag] = 1
-  foreach side rest low high
-    let offset = 0
-    if $side eq low
-      let offset = 0.125
-    end
-    if $side eq high
-      let offset = -0.125
-    end
-    alter @vdmp[dc] = $&offset
-    alter @vdmn[dc] = -$&offset
+  let index = 0
+  foreach offset 0 0.125 -0.125
+    let vp = $offset
+    let vn = -vp
+    alter @vdmp[dc] = $&vp
+    alter @vdmn[dc] = $&vn
     ac dec 5 10 100
     let gain = db((v(otap) - v(otan)) / (v(snn) - v(snp)))
     let reading = real(gain[0])
-    echo "gain_{$net}_{$side}_db = $&reading"
+    if index = 0
+      echo "gain_{$net}_rest_db = $&reading"
+    end
+    if index = 1
+      echo "gain_{$net}_low_db = $&reading"
+    end
+    if index = 2
+      echo "gain_{$net}_high_db = $&reading"
+    end
+    let index = index + 1
     if reading < worst
       let worst = reading
     end
