@@ -366,7 +366,14 @@ snap internal
 
 foreach {name type wf l nf d g s b} $mos {
     set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set def [devicecell $kind w $wf l $l nf $nf guard 1]
+    # Under 0.6 um the gate and drain vias of the generator collide, so the
+    # gate leaves on Metal1 through a ring that is open at top and bottom.
+    set tiny [expr {$wf < 0.6}]
+    if {$tiny} {
+        set def [devicecell $kind w $wf l $l nf $nf guard 1 viagate 0 gtc 0 gbc 0 full_metal 0]
+    } else {
+        set def [devicecell $kind w $wf l $l nf $nf guard 1]
+    }
     set p [pins $def]
     if {$nf == 1} {
         set sd [list [lindex [dict get $p D] 0] [lindex [dict get $p S] 0]]
@@ -388,14 +395,22 @@ foreach {name type wf l nf d g s b} $mos {
     set list {}
     set k 0
     foreach x $sd {
-        lappend list [list [expr {$k % 2 ? $s : $d}] $x $ysd sd up]
+        lappend list [list [expr {$k % 2 ? $s : $d}] $x $ysd [expr {$tiny ? "sdtiny" : "sd"}] up]
         incr k
     }
-    foreach x $gates {
-        lappend list [list $g $x [expr {-abs($yg)}] m2 down]
-        lappend list [list - $x [expr {abs($yg)}] stub none]
+    if {$tiny} {
+        foreach x $gates {
+            lappend list [list $g $x [expr {-abs($yg)}] gtiny down]
+            lappend list [list - $x [expr {abs($yg)}] m1stub none]
+        }
+        lappend list [list $b [expr {[lindex $sd 0] - 0.51}] $ysd m1 down]
+    } else {
+        foreach x $gates {
+            lappend list [list $g $x [expr {-abs($yg)}] m2 down]
+            lappend list [list - $x [expr {abs($yg)}] stub none]
+        }
+        lappend list [list $b [expr {[lindex $sd 0] - 0.6}] [lindex [dict get $p B] 1] m1 down]
     }
-    lappend list [list $b [expr {[lindex $sd 0] - 0.6}] [lindex [dict get $p B] 1] m1 down]
     set element($name) [list $def [dict get $p bbox] $list]
 }
 
@@ -405,7 +420,7 @@ set p [pins $def]
 set element(raux) [list $def [dict get $p bbox] [list \
     [list aux_sa {*}[dict get $p R1] m2 up] \
     [list aux_sb {*}[dict get $p R2] m2 down] \
-    [list vss [expr {[lindex [dict get $p B] 0] - 0.8}] [lindex [dict get $p B] 1] m1 down]]]
+    [list vss [expr {[lindex [dict get $p B] 0] + 0.6}] [lindex [dict get $p B] 1] m1 down]]]
 
 foreach {letter side top bottom} $caps {
     set def [devicecell cap_cmim w $side l $side]
@@ -483,7 +498,7 @@ foreach {kind left right} $rows {
         set ymin [expr {min($ymin, $by1)}]
         foreach pin $pinlist {
             lassign $pin net px py layer dir
-            if {$layer eq "stub"} continue
+            if {$layer in {stub m1stub}} continue
             if {![info exists slot($side,$dir,$net)]} {
                 set count [llength [array names slot "$side,$dir,*"]]
                 set slot($side,$dir,$net) [expr {2 * $count + $side}]
@@ -528,11 +543,15 @@ foreach {kind left right} $rows {
         }
         foreach pin $pinlist {
             lassign $pin net px py layer dir
-            if {$layer eq "stub"} {
-                # the unused top gate contact gets the minimum Metal2 area
+            if {$layer in {stub m1stub}} {
+                # the unused top gate contact gets the minimum metal area
                 set xp [expr {$x + [flipx $px $side]}]
                 set yp [expr {$origin + $py}]
-                vwire metal2 $xp [expr {$yp - 0.05}] [expr {$yp + 0.62}] 0.2
+                if {$layer eq "stub"} {
+                    vwire metal2 $xp [expr {$yp - 0.05}] [expr {$yp + 0.62}] 0.2
+                } else {
+                    vwire metal1 $xp $yp [expr {$yp + 0.6}] 0.2
+                }
                 continue
             }
             set k $slot($side,$dir,$net)
@@ -544,13 +563,18 @@ foreach {kind left right} $rows {
             set xp [expr {$x + [flipx $px $side]}]
             set yp [expr {$origin + $py}]
             switch $layer {
-                sd {
+                sd - sdtiny {
+                    if {$layer eq "sdtiny"} { vwire metal2 $xp [expr {$yp - 0.26}] [expr {$yp + 0.26}] 0.2 }
                     pad via2 $xp $yp
                     vwire metal3 $xp $yp $ytrack 0.2
                     pad via3 $xp $ytrack
                 }
-                m1 - m2 {
-                    if {$layer eq "m1"} { pad via1 $xp $yp }
+                m1 - m2 - gtiny {
+                    if {$layer eq "gtiny"} {
+                        vwire metal1 $xp $yp [expr {$yp - 0.8}] 0.2
+                        set yp [expr {$yp - 0.8}]
+                    }
+                    if {$layer ne "m2"} { pad via1 $xp $yp }
                     vwire metal2 $xp $yp $ytrack 0.2
                     pad via2 $xp $ytrack
                     pad via3 $xp $ytrack
@@ -583,6 +607,7 @@ foreach {kind left right} $rows {
         hwire metal4 $ytrack $reach($key) $column($net)
         pad via4 $column($net) $ytrack
     }
+    puts [format "row %2d  %8.2f to %8.2f  %s" $rowcount $top $bottom $left]
     set top [expr {$bottom - 1.0}]
 }
 
