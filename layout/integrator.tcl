@@ -249,14 +249,12 @@ set rows {
     mos {s_ug1n s_ug1p s_sbsn s_sbsp s_bcsn s_bcsp s_stpn s_stpp}
         {s_ug2n s_ug2p s_rxfn s_rxfp s_bcrn s_bcrp s_rtpn s_rtpp}
     mos {s_tshn s_tshp s_dis1n s_dis1p}       {s_dis2n s_dis2p}
-    mos {s_atp1n s_atp1p s_atc1n s_atc1p s_abt1n s_abt1p s_abv1n s_abv1p}
-        {s_atp2n s_atp2p s_atc2n s_atc2p s_abt2n s_abt2p s_abv2n s_abv2p}
-    mos {s_shr1n s_shr1p s_bcl1n s_bcl1p s_bbv1n s_bbv1p}
-        {s_shr2n s_shr2p s_bcl2n s_bcl2p s_bbv2n s_bbv2p}
-    mos {s_dad1n s_dad1p s_dsb1n s_dsb1p h_dad1n h_dad1p h_dsb2n h_dsb2p}
-        {s_dad2n s_dad2p s_dsb2n s_dsb2p h_dad2n h_dad2p h_dsb1n h_dsb1p}
-    mos {d_ap1n d_ap1p d_ap2n d_ap2p d_bpn d_bpp}
-        {d_an1n d_an1p d_an2n d_an2p d_bnn d_bnp}
+    mos {s_atp1n s_atp1p s_dad1n s_dad1p s_atc1n s_atc1p s_dsb1n s_dsb1p}
+        {s_atp2n s_atp2p s_dad2n s_dad2p s_atc2n s_atc2p s_dsb2n s_dsb2p}
+    mos {s_shr1n s_shr1p s_bcl1n s_bcl1p d_ap1n d_ap1p d_bpn d_bpp d_ap2n d_ap2p}
+        {s_shr2n s_shr2p s_bcl2n s_bcl2p d_an1n d_an1p d_bnn d_bnp d_an2n d_an2p}
+    mos {s_abt1n s_abt1p s_abv1n s_abv1p s_bbv1n s_bbv1p h_dad1n h_dad1p h_dsb2n h_dsb2p}
+        {s_abt2n s_abt2p s_abv2n s_abv2p s_bbv2n s_bbv2p h_dad2n h_dad2p h_dsb1n h_dsb1p}
     cap {D D D D D D}                         {D D D D D D}
     cap {D A B B A D}                         {D a b b a D}
     cap {D B A A B D}                         {D b a a b D}
@@ -436,13 +434,24 @@ foreach {letter side top bottom} $caps {
 set nets {aux_sa aux_sb}
 foreach {name type wf l nf d g s b} $mos { lappend nets $d $g $s $b }
 foreach {letter side top bottom} $caps { lappend nets $top $bottom }
+# A and B of each half sit at their own edge of the spine, share a column
+# span and keep 4 um clear on each side, so that their top-plate wiring
+# matches within 1 fF.
+set matched {ap bp an bn}
 set nets [lsort -unique $nets]
-set spine [expr {[llength $nets] * $pitch}]
-set index 0
-foreach net $nets {
-    set column($net) [expr {-$spine / 2.0 + ($index + 0.5) * $pitch}]
-    incr index
+set others [lmap net $nets { expr {$net in $matched ? [continue] : $net} }]
+set order [concat {ap | | bp | |} $others {| | bn | | an}]
+set x 0.0
+foreach net $order {
+    if {$net eq "|"} {
+        set x [expr {$x + 2.0}]
+        continue
+    }
+    set column($net) [expr {$x + $pitch / 2.0}]
+    set x [expr {$x + $pitch}]
 }
+foreach net $nets { set column($net) [expr {$column($net) - $x / 2.0}] }
+set spine $x
 set inner [expr {$spine / 2.0 + $gap}]
 
 # ---------------------------------------------------------------------------
@@ -488,23 +497,34 @@ foreach {kind left right} $rows {
         }
     }
 
-    # one track per net and side in each band
+    # one track per net and side in each band, A and B nearest the devices
     array unset slot
+    array unset next
     set used(up) 0; set used(down) 0; set used(band) 0
     set ymax -1e9; set ymin 1e9
     foreach item $items {
         lassign $item side name def x by1 by2 pinlist
         set ymax [expr {max($ymax, $by2)}]
         set ymin [expr {min($ymin, $by1)}]
+    }
+    foreach pass {1 0} {
+      foreach item $items {
+        lassign $item side name def x by1 by2 pinlist
         foreach pin $pinlist {
             lassign $pin net px py layer dir
             if {$layer in {stub m1stub}} continue
+            if {($net in $matched) != $pass} continue
             if {![info exists slot($side,$dir,$net)]} {
-                set count [llength [array names slot "$side,$dir,*"]]
+                # A and B tracks get an empty track on each side
+                set wide [expr {$net in $matched}]
+                if {![info exists next($side,$dir)]} { set next($side,$dir) 0 }
+                set count [expr {$next($side,$dir) + $wide}]
                 set slot($side,$dir,$net) [expr {2 * $count + $side}]
-                set used($dir) [expr {max($used($dir), 2 * $count + $side + 1)}]
+                set next($side,$dir) [expr {$count + 1 + $wide}]
+                set used($dir) [expr {max($used($dir), 2 * $next($side,$dir))}]
             }
         }
+      }
     }
 
     if {$kind eq "mos"} {
@@ -595,6 +615,18 @@ foreach {kind left right} $rows {
         set origin $base
     }
 
+    # A and B tracks of a row reach equally far
+    foreach {first second} {ap bp an bn} {
+        foreach key [array names reach "*,$first"] {
+            lassign [split $key ,] side dir
+            set other "$side,$dir,$second"
+            if {![info exists reach($other)]} continue
+            set far [expr {abs($reach($key)) > abs($reach($other)) ? $reach($key) : $reach($other)}]
+            set reach($key) $far
+            set reach($other) $far
+        }
+    }
+
     # tracks to the spine
     foreach key [array names reach] {
         lassign [split $key ,] side dir net
@@ -620,6 +652,19 @@ set ports {vdd vss vcm vrefp vrefn ibias vpix outp outn otap otan snp snn cmo
     ug ug_b ck1 ck1_b ck2 ck2_b rtp rtp_b bcr bcr_b stp stp_b sbs sbs_b rxf
     rxf_b tsh tsh_b dis dis_b atp atp_b atc atc_b abt abt_b abv abv_b bbv bbv_b
     shr shr_b dad dad_b dsb dsb_b bcl bcl_b bcs bcs_b}
+
+foreach {first second} {ap bp an bn} {
+    set both [concat $tracks($first) $tracks($second)]
+    set tracks($first) $both
+    set tracks($second) $both
+}
+
+# B's top plate meets more switch wiring than A's, so A's column runs on
+# below its last track until the extracted parasitics agree.
+set trim {ap 105.0 an 99.0}
+foreach {net length} $trim {
+    lappend tracks($net) [expr {[lindex [lsort -real $tracks($net)] 0] - $length}]
+}
 
 foreach net $nets {
     set ys [lsort -real $tracks($net)]
