@@ -138,6 +138,10 @@ vbcl_b   bcl_b     0  {vdd}
 * The gain is read at 10 Hz, at rest and with the outputs at VCM -/+
 * 0.125 V, and the worst of all twelve readings is printed.
 .control
+* The extracted netlist's operating point often needs ngspice's transient
+* fallback, whose default 10 us leaves the 150 us summing-node paths far
+* from settled, so the fallback runs for 2 ms.
+optran 1 1 1 1u 2m 0
 save v(otap) v(otan) v(snp) v(snn)
 let high = @vdd[dc]
 let worst = 1000
