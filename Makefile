@@ -5,10 +5,12 @@
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= $(PYTHON)
 CELLS    := integrator comparator reference_buffer bias phase_generator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
 CONFIG   := signoff/esphal.toml
+DRAWN    := signoff/integrator.toml
 SEED     ?= 7
 SEEDS    ?= 20
 
@@ -50,6 +52,16 @@ build/layout/integrator.gds: layout/integrator.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 layout: build/layout/integrator.gds build/netlist/integrator_drawn.spice
+
+# Draws the integrator, checks it, extracts it and prints the A/B top-plate
+# parasitics and the picture of the layout.
+extract: build
+	@start=$$(date +%s); \
+	signoff run $(DRAWN) --only drc,lvs || exit 1; \
+	signoff extract $(DRAWN) integrator || exit 1; \
+	$(PYTHON) -m esphal.parasitics build/extracted/integrator.spice || exit 1; \
+	$(PYTHON_EXE) layout/png.py build/layout/integrator.gds layout/integrator.png || exit 1; \
+	echo "make extract: $$(( $$(date +%s) - start )) s wall time"
 
 # -- sequencer ---------------------------------------------------------------
 $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
