@@ -18,7 +18,7 @@ rrefp    refp_src  vrefp     1k
 rrefn    refn_src  vrefn     1k
 vpix     pix_src   0  0.8
 xpix     vpix      pix_src   pixel n=1
-* The bias block's integrator output stands in as its 10 uA.
+* A 10 uA source stands in for the bias block's integrator output.
 iref     vdd       ib_int    10u
 
 *=======================================================================

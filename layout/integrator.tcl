@@ -275,7 +275,6 @@ set rows {
 # ---------------------------------------------------------------------------
 
 set pitch 0.6
-set wire  0.3
 set gap   2.0
 
 proc ongrid {value} { return [expr {round($value / 0.005) * 0.005}] }
@@ -305,6 +304,7 @@ proc hwire {layer y x1 x2 {width 0.3}} {
 }
 
 # Label positions and bounding box of a generated cell, in its own microns
+# (a generated transistor or resistor .mag counts in 5 nm)
 proc pins {def} {
     global pincache
     if {[info exists pincache($def)]} { return $pincache($def) }
@@ -347,12 +347,7 @@ proc place {def name x y mirror} {
         getcell $def child 0 0 parent [ongrid $x]um [ongrid $y]um
     }
     identify $name
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
 }
-
 
 # ---------------------------------------------------------------------------
 # Cells and their pins
@@ -421,14 +416,11 @@ set element(raux) [list $def [dict get $p bbox] [list \
     [list vss [expr {[lindex [dict get $p B] 0] + 0.6}] [lindex [dict get $p B] 1] m1 down]]]
 
 foreach {letter side top bottom} $caps {
-    set def [devicecell cap_cmim w $side l $side]
-    set half [expr {$side / 2.0}]
-    set plate [expr {$half + 0.6}]
-    set unit($letter) [list $def $side $top $bottom]
+    set unit($letter) [list [devicecell cap_cmim w $side l $side] $side $top $bottom]
 }
 
 # ---------------------------------------------------------------------------
-# Spine: one Metal4 column per net
+# Spine: one Metal5 column per net
 # ---------------------------------------------------------------------------
 
 set nets {aux_sa aux_sb}
