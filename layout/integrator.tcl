@@ -267,7 +267,9 @@ set rows {
     cap {E Z Z E}                             {E z z E}
     cap {E Z Z E}                             {E z z E}
     cap {E E E E}                             {E E E E}
-    cap {U C P Q N}                           {u c p q n}
+    cap {D U C D}                             {D u c D}
+    cap {D P Q N D}                           {D p q n D}
+    cap {D D D D D}                           {D D D D D}
 }
 
 # ---------------------------------------------------------------------------
