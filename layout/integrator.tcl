@@ -111,9 +111,9 @@ set mos {
     s_upd1p p  1      0.13  1  cup        upd_b      cazp       vdd
     s_upd2n n  1      0.13  1  cun        upd        cazn       vss
     s_upd2p p  1      0.13  1  cun        upd_b      cazn       vdd
-    s_ug1n  n  2      0.13  1  outp       ug         snn        vss
+    s_ug1n  n  4      0.13  1  outp       ug         snn        vss
     s_ug1p  p  4      0.13  1  outp       ug_b       snn        vdd
-    s_ug2n  n  2      0.13  1  outn       ug         snp        vss
+    s_ug2n  n  4      0.13  1  outn       ug         snp        vss
     s_ug2p  p  4      0.13  1  outn       ug_b       snp        vdd
     s_rtpn  n  2      0.13  1  csr_top    rtp        vpix       vss
     s_rtpp  p  4      0.13  1  csr_top    rtp_b      vpix       vdd
@@ -123,9 +123,9 @@ set mos {
     s_bcrp  p  2      0.13  1  csr_bottom bcr_b      vcm        vdd
     s_bcsn  n  1      0.13  1  css_bottom bcs        vcm        vss
     s_bcsp  p  2      0.13  1  css_bottom bcs_b      vcm        vdd
-    s_sbsn  n  2      0.13  1  css_bottom sbs        snp        vss
+    s_sbsn  n  6      0.13  1  css_bottom sbs        snp        vss
     s_sbsp  p  4      0.13  1  css_bottom sbs_b      snp        vdd
-    s_rxfn  n  2      0.13  1  csr_bottom rxf        snn        vss
+    s_rxfn  n  6      0.13  1  csr_bottom rxf        snn        vss
     s_rxfp  p  4      0.13  1  csr_bottom rxf_b      snn        vdd
     s_tshn  n  6      0.13  1  csr_top    tsh        css_top    vss
     s_tshp  p  12     0.13  1  csr_top    tsh_b      css_top    vdd
@@ -145,30 +145,30 @@ set mos {
     s_abt1p p  4      0.13  1  ap_bottom  abt_b      vrefn      vdd
     s_abt2n n  2      0.13  1  an_bottom  abt        vrefp      vss
     s_abt2p p  4      0.13  1  an_bottom  abt_b      vrefp      vdd
-    s_abv1n n  2      0.13  1  ap_bottom  abv        vcm        vss
+    s_abv1n n  6      0.13  1  ap_bottom  abv        vcm        vss
     s_abv1p p  4      0.13  1  ap_bottom  abv_b      vcm        vdd
-    s_abv2n n  2      0.13  1  an_bottom  abv        vcm        vss
+    s_abv2n n  6      0.13  1  an_bottom  abv        vcm        vss
     s_abv2p p  4      0.13  1  an_bottom  abv_b      vcm        vdd
-    s_bbv1n n  2      0.13  1  bp_bottom  bbv        vcm        vss
+    s_bbv1n n  12     0.13  1  bp_bottom  bbv        vcm        vss
     s_bbv1p p  4      0.13  1  bp_bottom  bbv_b      vcm        vdd
-    s_bbv2n n  2      0.13  1  bn_bottom  bbv        vcm        vss
+    s_bbv2n n  12     0.13  1  bn_bottom  bbv        vcm        vss
     s_bbv2p p  4      0.13  1  bn_bottom  bbv_b      vcm        vdd
-    s_shr1n n  4      0.13  1  ap         shr        bp         vss
-    s_shr1p p  8      0.13  1  ap         shr_b      bp         vdd
-    s_shr2n n  4      0.13  1  an         shr        bn         vss
-    s_shr2p p  8      0.13  1  an         shr_b      bn         vdd
-    s_bcl1n n  2      0.13  1  bp         bcl        vcm        vss
+    s_shr1n n  8      0.13  1  ap         shr        bp         vss
+    s_shr1p p  16     0.13  1  ap         shr_b      bp         vdd
+    s_shr2n n  8      0.13  1  an         shr        bn         vss
+    s_shr2p p  16     0.13  1  an         shr_b      bn         vdd
+    s_bcl1n n  4      0.13  1  bp         bcl        vcm        vss
     s_bcl1p p  4      0.13  1  bp         bcl_b      vcm        vdd
-    s_bcl2n n  2      0.13  1  bn         bcl        vcm        vss
+    s_bcl2n n  4      0.13  1  bn         bcl        vcm        vss
     s_bcl2p p  4      0.13  1  bn         bcl_b      vcm        vdd
-    s_dad1n n  1      0.13  1  bp         dad        snp        vss
-    s_dad1p p  2      0.13  1  bp         dad_b      snp        vdd
-    s_dad2n n  1      0.13  1  bn         dad        snn        vss
-    s_dad2p p  2      0.13  1  bn         dad_b      snn        vdd
-    s_dsb1n n  1      0.13  1  bp         dsb        snn        vss
-    s_dsb1p p  2      0.13  1  bp         dsb_b      snn        vdd
-    s_dsb2n n  1      0.13  1  bn         dsb        snp        vss
-    s_dsb2p p  2      0.13  1  bn         dsb_b      snp        vdd
+    s_dad1n n  8      0.13  1  bp         dad        snp        vss
+    s_dad1p p  16     0.13  1  bp         dad_b      snp        vdd
+    s_dad2n n  8      0.13  1  bn         dad        snn        vss
+    s_dad2p p  16     0.13  1  bn         dad_b      snn        vdd
+    s_dsb1n n  8      0.13  1  bp         dsb        snn        vss
+    s_dsb1p p  16     0.13  1  bp         dsb_b      snn        vdd
+    s_dsb2n n  8      0.13  1  bn         dsb        snp        vss
+    s_dsb2p p  16     0.13  1  bn         dsb_b      snp        vdd
     d_ap1n  n  1      0.13  1  ap         vss        vcm        vss
     d_ap1p  p  2      0.13  1  ap         vdd        vcm        vdd
     d_ap2n  n  1      0.13  1  ap         vss        vcm        vss
@@ -212,10 +212,10 @@ set caps {
     E    27.4  vss       vss
     U    14.1  cup       vcm
     u    14.1  cun       vcm
-    C    11.5  cmo       outp
-    c    11.5  cmo       outn
-    P    8.2   cm_plate  cmp
-    p    8.2   cm_plate  cmn
+    C    23    cmo       outp
+    c    23    cmo       outn
+    P    11.5  cm_plate  cmp
+    p    11.5  cm_plate  cmn
     Q    8.2   bp1o      vdd
     q    8.2   bp2o      vdd
     N    16    bn1o      vss
