@@ -653,11 +653,17 @@ foreach {first second} {ap bp an bn} {
     set tracks($second) $both
 }
 
-# B's top plate meets more switch wiring than A's, so A's column runs on
-# below its last track until the extracted parasitics agree.
-set trim {ap 105.0 an 99.0}
+# B's top plate meets more switch wiring than A's (the wide dump switches),
+# so A's column runs on below its last track as a 4 um strip until the
+# extracted parasitics agree.
+set trimwidth 4.0
+set trim {ap 221.0 an 230.0}
 foreach {net length} $trim {
-    lappend tracks($net) [expr {[lindex [lsort -real $tracks($net)] 0] - $length}]
+    set y1 [lindex [lsort -real $tracks($net)] 0]
+    set inward [expr {$column($net) < 0 ? 1 : -1}]
+    set x1 [expr {$column($net) - 0.15 * $inward}]
+    set x2 [expr {$column($net) + $trimwidth * $inward}]
+    rect metal5 [expr {min($x1, $x2)}] [expr {$y1 - $length}] [expr {max($x1, $x2)}] $y1
 }
 
 foreach net $nets {
