@@ -79,116 +79,75 @@ set mos {
     mbp11   n  3      1     2  bp1o       nb         vss        vss
     mbp20   p  10     0.5   4  bp2o       yn         vdd        vdd
     mbp21   n  3      1     2  bp2o       nb         vss        vss
-    s_ck1an n  1      0.13  1  cmp        ck1        vcm        vss
-    s_ck1ap p  2      0.13  1  cmp        ck1_b      vcm        vdd
-    s_ck1bn n  1      0.13  1  cmn        ck1        vcm        vss
-    s_ck1bp p  2      0.13  1  cmn        ck1_b      vcm        vdd
-    s_ck1cn n  1      0.13  1  cm_plate   ck1        pc         vss
-    s_ck1cp p  2      0.13  1  cm_plate   ck1_b      pc         vdd
-    s_ck2an n  1      0.13  1  cmp        ck2        outp       vss
-    s_ck2ap p  2      0.13  1  cmp        ck2_b      outp       vdd
-    s_ck2bn n  1      0.13  1  cmn        ck2        outn       vss
-    s_ck2bp p  2      0.13  1  cmn        ck2_b      outn       vdd
-    s_ck2cn n  1      0.13  1  cm_plate   ck2        cmo        vss
-    s_ck2cp p  2      0.13  1  cm_plate   ck2_b      cmo        vdd
-    s_nul1n n  1      0.13  1  snp        nul        vcm        vss
-    s_nul1p p  1      0.13  1  snp        nul_b      vcm        vdd
-    s_nul2n n  1      0.13  1  snn        nul        vcm        vss
-    s_nul2p p  1      0.13  1  snn        nul_b      vcm        vdd
-    s_nul3n n  1      0.13  1  outn       nul        auxp       vss
-    s_nul3p p  1      0.13  1  outn       nul_b      auxp       vdd
-    s_nul4n n  1      0.13  1  outp       nul        auxn       vss
-    s_nul4p p  1      0.13  1  outp       nul_b      auxn       vdd
-    s_nul5n n  1      0.13  1  auxp       nul        cup        vss
-    s_nul5p p  1      0.13  1  auxp       nul_b      cup        vdd
-    s_nul6n n  1      0.13  1  auxn       nul        cun        vss
-    s_nul6p p  1      0.13  1  auxn       nul_b      cun        vdd
-    s_azo1n n  1      0.13  1  auxp       azo        cazp       vss
-    s_azo1p p  1      0.13  1  auxp       azo_b      cazp       vdd
-    s_azo2n n  1      0.13  1  auxn       azo        cazn       vss
-    s_azo2p p  1      0.13  1  auxn       azo_b      cazn       vdd
-    s_upd1n n  1      0.13  1  cup        upd        cazp       vss
-    s_upd1p p  1      0.13  1  cup        upd_b      cazp       vdd
-    s_upd2n n  1      0.13  1  cun        upd        cazn       vss
-    s_upd2p p  1      0.13  1  cun        upd_b      cazn       vdd
-    s_ug1n  n  4      0.13  1  outp       ug         snn        vss
-    s_ug1p  p  4      0.13  1  outp       ug_b       snn        vdd
-    s_ug2n  n  4      0.13  1  outn       ug         snp        vss
-    s_ug2p  p  4      0.13  1  outn       ug_b       snp        vdd
-    s_rtpn  n  2      0.13  1  csr_top    rtp        vpix       vss
-    s_rtpp  p  4      0.13  1  csr_top    rtp_b      vpix       vdd
-    s_stpn  n  2      0.13  1  css_top    stp        vpix       vss
-    s_stpp  p  4      0.13  1  css_top    stp_b      vpix       vdd
-    s_bcrn  n  1      0.13  1  csr_bottom bcr        vcm        vss
-    s_bcrp  p  2      0.13  1  csr_bottom bcr_b      vcm        vdd
-    s_bcsn  n  1      0.13  1  css_bottom bcs        vcm        vss
-    s_bcsp  p  2      0.13  1  css_bottom bcs_b      vcm        vdd
-    s_sbsn  n  6      0.13  1  css_bottom sbs        snp        vss
-    s_sbsp  p  4      0.13  1  css_bottom sbs_b      snp        vdd
-    s_rxfn  n  6      0.13  1  csr_bottom rxf        snn        vss
-    s_rxfp  p  4      0.13  1  csr_bottom rxf_b      snn        vdd
-    s_tshn  n  6      0.13  1  csr_top    tsh        css_top    vss
-    s_tshp  p  12     0.13  1  csr_top    tsh_b      css_top    vdd
-    s_dis1n n  1      0.13  1  csr_top    dis        vcm        vss
-    s_dis1p p  2      0.13  1  csr_top    dis_b      vcm        vdd
-    s_dis2n n  1      0.13  1  css_top    dis        vcm        vss
-    s_dis2p p  2      0.13  1  css_top    dis_b      vcm        vdd
-    s_atp1n n  2      0.13  1  ap         atp        vrefp      vss
-    s_atp1p p  4      0.13  1  ap         atp_b      vrefp      vdd
-    s_atp2n n  2      0.13  1  an         atp        vrefn      vss
-    s_atp2p p  4      0.13  1  an         atp_b      vrefn      vdd
-    s_atc1n n  2      0.13  1  ap         atc        vcm        vss
-    s_atc1p p  4      0.13  1  ap         atc_b      vcm        vdd
-    s_atc2n n  2      0.13  1  an         atc        vcm        vss
-    s_atc2p p  4      0.13  1  an         atc_b      vcm        vdd
-    s_abt1n n  2      0.13  1  ap_bottom  abt        vrefn      vss
-    s_abt1p p  4      0.13  1  ap_bottom  abt_b      vrefn      vdd
-    s_abt2n n  2      0.13  1  an_bottom  abt        vrefp      vss
-    s_abt2p p  4      0.13  1  an_bottom  abt_b      vrefp      vdd
-    s_abv1n n  6      0.13  1  ap_bottom  abv        vcm        vss
-    s_abv1p p  4      0.13  1  ap_bottom  abv_b      vcm        vdd
-    s_abv2n n  6      0.13  1  an_bottom  abv        vcm        vss
-    s_abv2p p  4      0.13  1  an_bottom  abv_b      vcm        vdd
-    s_bbv1n n  12     0.13  1  bp_bottom  bbv        vcm        vss
-    s_bbv1p p  4      0.13  1  bp_bottom  bbv_b      vcm        vdd
-    s_bbv2n n  12     0.13  1  bn_bottom  bbv        vcm        vss
-    s_bbv2p p  4      0.13  1  bn_bottom  bbv_b      vcm        vdd
-    s_shr1n n  8      0.13  1  ap         shr        bp         vss
-    s_shr1p p  16     0.13  1  ap         shr_b      bp         vdd
-    s_shr2n n  8      0.13  1  an         shr        bn         vss
-    s_shr2p p  16     0.13  1  an         shr_b      bn         vdd
-    s_bcl1n n  4      0.13  1  bp         bcl        vcm        vss
-    s_bcl1p p  4      0.13  1  bp         bcl_b      vcm        vdd
-    s_bcl2n n  4      0.13  1  bn         bcl        vcm        vss
-    s_bcl2p p  4      0.13  1  bn         bcl_b      vcm        vdd
-    s_dad1n n  8      0.13  1  bp         dad        snp        vss
-    s_dad1p p  16     0.13  1  bp         dad_b      snp        vdd
-    s_dad2n n  8      0.13  1  bn         dad        snn        vss
-    s_dad2p p  16     0.13  1  bn         dad_b      snn        vdd
-    s_dsb1n n  8      0.13  1  bp         dsb        snn        vss
-    s_dsb1p p  16     0.13  1  bp         dsb_b      snn        vdd
-    s_dsb2n n  8      0.13  1  bn         dsb        snp        vss
-    s_dsb2p p  16     0.13  1  bn         dsb_b      snp        vdd
-    d_ap1n  n  1      0.13  1  ap         vss        vcm        vss
-    d_ap1p  p  2      0.13  1  ap         vdd        vcm        vdd
-    d_ap2n  n  1      0.13  1  ap         vss        vcm        vss
-    d_ap2p  p  2      0.13  1  ap         vdd        vcm        vdd
-    d_an1n  n  1      0.13  1  an         vss        vcm        vss
-    d_an1p  p  2      0.13  1  an         vdd        vcm        vdd
-    d_an2n  n  1      0.13  1  an         vss        vcm        vss
-    d_an2p  p  2      0.13  1  an         vdd        vcm        vdd
-    d_bpn   n  2      0.13  1  bp         vss        vcm        vss
-    d_bpp   p  4      0.13  1  bp         vdd        vcm        vdd
-    d_bnn   n  2      0.13  1  bn         vss        vcm        vss
-    d_bnp   p  4      0.13  1  bn         vdd        vcm        vdd
-    h_dad1n n  0.5    0.13  1  snp        dad_b      snp        vss
-    h_dad1p p  1      0.13  1  snp        dad        snp        vdd
-    h_dad2n n  0.5    0.13  1  snn        dad_b      snn        vss
-    h_dad2p p  1      0.13  1  snn        dad        snn        vdd
-    h_dsb1n n  0.5    0.13  1  snn        dsb_b      snn        vss
-    h_dsb1p p  1      0.13  1  snn        dsb        snn        vdd
-    h_dsb2n n  0.5    0.13  1  snp        dsb_b      snp        vss
-    h_dsb2p p  1      0.13  1  snp        dsb        snp        vdd
+}
+
+# ---------------------------------------------------------------------------
+# Transmission gates: NMOS and PMOS width, drain, NMOS gate, source
+# ---------------------------------------------------------------------------
+# Every gate is 0.13 um long with one finger. The PMOS half takes the
+# complementary gate (vdd where the NMOS gate is on vss) and its bulk on vdd.
+
+set gates {
+    s_ck1a  1     2    cmp        ck1    vcm
+    s_ck1b  1     2    cmn        ck1    vcm
+    s_ck1c  1     2    cm_plate   ck1    pc
+    s_ck2a  1     2    cmp        ck2    outp
+    s_ck2b  1     2    cmn        ck2    outn
+    s_ck2c  1     2    cm_plate   ck2    cmo
+    s_nul1  1     1    snp        nul    vcm
+    s_nul2  1     1    snn        nul    vcm
+    s_nul3  1     1    outn       nul    auxp
+    s_nul4  1     1    outp       nul    auxn
+    s_nul5  1     1    auxp       nul    cup
+    s_nul6  1     1    auxn       nul    cun
+    s_azo1  1     1    auxp       azo    cazp
+    s_azo2  1     1    auxn       azo    cazn
+    s_upd1  1     1    cup        upd    cazp
+    s_upd2  1     1    cun        upd    cazn
+    s_ug1   4     4    outp       ug     snn
+    s_ug2   4     4    outn       ug     snp
+    s_rtp   2     4    csr_top    rtp    vpix
+    s_stp   2     4    css_top    stp    vpix
+    s_bcr   1     2    csr_bottom bcr    vcm
+    s_bcs   1     2    css_bottom bcs    vcm
+    s_sbs   6     4    css_bottom sbs    snp
+    s_rxf   6     4    csr_bottom rxf    snn
+    s_tsh   6     12   csr_top    tsh    css_top
+    s_dis1  1     2    csr_top    dis    vcm
+    s_dis2  1     2    css_top    dis    vcm
+    s_atp1  2     4    ap         atp    vrefp
+    s_atp2  2     4    an         atp    vrefn
+    s_atc1  2     4    ap         atc    vcm
+    s_atc2  2     4    an         atc    vcm
+    s_abt1  2     4    ap_bottom  abt    vrefn
+    s_abt2  2     4    an_bottom  abt    vrefp
+    s_abv1  6     4    ap_bottom  abv    vcm
+    s_abv2  6     4    an_bottom  abv    vcm
+    s_bbv1  12    4    bp_bottom  bbv    vcm
+    s_bbv2  12    4    bn_bottom  bbv    vcm
+    s_shr1  8     16   ap         shr    bp
+    s_shr2  8     16   an         shr    bn
+    s_bcl1  4     4    bp         bcl    vcm
+    s_bcl2  4     4    bn         bcl    vcm
+    s_dad1  8     16   bp         dad    snp
+    s_dad2  8     16   bn         dad    snn
+    s_dsb1  8     16   bp         dsb    snn
+    s_dsb2  8     16   bn         dsb    snp
+    d_ap1   1     2    ap         vss    vcm
+    d_ap2   1     2    ap         vss    vcm
+    d_an1   1     2    an         vss    vcm
+    d_an2   1     2    an         vss    vcm
+    d_bp    2     4    bp         vss    vcm
+    d_bn    2     4    bn         vss    vcm
+    h_dad1  0.5   1    snp        dad_b  snp
+    h_dad2  0.5   1    snn        dad_b  snn
+    h_dsb1  0.5   1    snn        dsb_b  snn
+    h_dsb2  0.5   1    snp        dsb_b  snp
+}
+
+foreach {name wn wp d g s} $gates {
+    set gb [expr {$g eq "vss" ? "vdd" : [string match *_b $g] ? [string range $g 0 end-2] : "${g}_b"}]
+    lappend mos ${name}n n $wn 0.13 1 $d $g $s vss ${name}p p $wp 0.13 1 $d $gb $s vdd
 }
 
 # ---------------------------------------------------------------------------
@@ -226,7 +185,8 @@ set caps {
 # Floor plan, top to bottom
 # ---------------------------------------------------------------------------
 # Each row lists its left half from the spine outwards, then the right half
-# in the same order, mirrored. Capacitor rows name units by their letter.
+# in the same order, mirrored. A transmission gate places its NMOS and then
+# its PMOS, and capacitor rows name units by their letter.
 
 set rows {
     mos {mb0 mb1 mb5 mr1}                     {mb4 mr2}
@@ -241,20 +201,14 @@ set rows {
     mos {mbn10 mbn11 mbn12}                   {mbn20 mbn21 mbn22}
     mos {mbn13 mbn14 mbn15 mbn16}             {mbn23 mbn24 mbn25 mbn26}
     mos {mbn17 mbn18 mbp10 mbp11}             {mbn27 mbn28 mbp20 mbp21}
-    mos {s_ck1an s_ck1ap s_ck2an s_ck2ap s_ck1cn s_ck1cp}
-        {s_ck1bn s_ck1bp s_ck2bn s_ck2bp s_ck2cn s_ck2cp}
-    mos {s_nul1n s_nul1p s_nul4n s_nul4p s_nul6n s_nul6p}
-        {s_nul2n s_nul2p s_nul3n s_nul3p s_nul5n s_nul5p}
-    mos {s_azo1n s_azo1p s_upd1n s_upd1p}     {s_azo2n s_azo2p s_upd2n s_upd2p}
-    mos {s_ug1n s_ug1p s_sbsn s_sbsp s_bcsn s_bcsp s_stpn s_stpp}
-        {s_ug2n s_ug2p s_rxfn s_rxfp s_bcrn s_bcrp s_rtpn s_rtpp}
-    mos {s_tshn s_tshp s_dis1n s_dis1p}       {s_dis2n s_dis2p}
-    mos {s_atp1n s_atp1p s_dad1n s_dad1p s_atc1n s_atc1p s_dsb1n s_dsb1p}
-        {s_atp2n s_atp2p s_dad2n s_dad2p s_atc2n s_atc2p s_dsb2n s_dsb2p}
-    mos {s_shr1n s_shr1p s_bcl1n s_bcl1p d_ap1n d_ap1p d_bpn d_bpp d_ap2n d_ap2p}
-        {s_shr2n s_shr2p s_bcl2n s_bcl2p d_an1n d_an1p d_bnn d_bnp d_an2n d_an2p}
-    mos {s_abt1n s_abt1p s_abv1n s_abv1p s_bbv1n s_bbv1p h_dad1n h_dad1p h_dsb2n h_dsb2p}
-        {s_abt2n s_abt2p s_abv2n s_abv2p s_bbv2n s_bbv2p h_dad2n h_dad2p h_dsb1n h_dsb1p}
+    mos {s_ck1a s_ck2a s_ck1c}                {s_ck1b s_ck2b s_ck2c}
+    mos {s_nul1 s_nul4 s_nul6}                {s_nul2 s_nul3 s_nul5}
+    mos {s_azo1 s_upd1}                       {s_azo2 s_upd2}
+    mos {s_ug1 s_sbs s_bcs s_stp}             {s_ug2 s_rxf s_bcr s_rtp}
+    mos {s_tsh s_dis1}                        {s_dis2}
+    mos {s_atp1 s_dad1 s_atc1 s_dsb1}         {s_atp2 s_dad2 s_atc2 s_dsb2}
+    mos {s_shr1 s_bcl1 d_ap1 d_bp d_ap2}      {s_shr2 s_bcl2 d_an1 d_bn d_an2}
+    mos {s_abt1 s_abv1 s_bbv1 h_dad1 h_dsb2}  {s_abt2 s_abv2 s_bbv2 h_dad2 h_dsb1}
     cap {D D D D D D}                         {D D D D D D}
     cap {D A B B A D}                         {D a b b a D}
     cap {D B A A B D}                         {D b a a b D}
@@ -282,7 +236,8 @@ set gap   2.0
 proc ongrid {value} { return [expr {round($value / 0.005) * 0.005}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
+    box [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
+        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
@@ -343,11 +298,7 @@ proc devicecell {kind args} {
 
 proc place {def name x y mirror} {
     box 0 0 0 0
-    if {$mirror} {
-        getcell $def child 0 0 parent [ongrid $x]um [ongrid $y]um h
-    } else {
-        getcell $def child 0 0 parent [ongrid $x]um [ongrid $y]um
-    }
+    getcell $def child 0 0 parent [ongrid $x]um [ongrid $y]um {*}[expr {$mirror ? "h" : ""}]
     identify $name
 }
 
@@ -364,11 +315,8 @@ foreach {name type wf l nf d g s b} $mos {
     # Under 0.6 um the gate and drain vias of the generator collide, so the
     # gate leaves on Metal1 through a ring that is open at top and bottom.
     set tiny [expr {$wf < 0.6}]
-    if {$tiny} {
-        set def [devicecell $kind w $wf l $l nf $nf guard 1 viagate 0 gtc 0 gbc 0 full_metal 0]
-    } else {
-        set def [devicecell $kind w $wf l $l nf $nf guard 1]
-    }
+    set options [expr {$tiny ? {viagate 0 gtc 0 gbc 0 full_metal 0} : {}}]
+    set def [devicecell $kind w $wf l $l nf $nf guard 1 {*}$options]
     set p [pins $def]
     if {$nf == 1} {
         set sd [list [lindex [dict get $p D] 0] [lindex [dict get $p S] 0]]
@@ -393,17 +341,13 @@ foreach {name type wf l nf d g s b} $mos {
         lappend list [list [expr {$k % 2 ? $s : $d}] $x $ysd [expr {$tiny ? "sdtiny" : "sd"}] up]
         incr k
     }
+    foreach x $gates {
+        lappend list [list $g $x [expr {-abs($yg)}] [expr {$tiny ? "gtiny" : "m2"}] down]
+        lappend list [list - $x [expr {abs($yg)}] [expr {$tiny ? "m1stub" : "stub"}] none]
+    }
     if {$tiny} {
-        foreach x $gates {
-            lappend list [list $g $x [expr {-abs($yg)}] gtiny down]
-            lappend list [list - $x [expr {abs($yg)}] m1stub none]
-        }
         lappend list [list $b [expr {[lindex $sd 0] - 0.51}] $ysd m1 down]
     } else {
-        foreach x $gates {
-            lappend list [list $g $x [expr {-abs($yg)}] m2 down]
-            lappend list [list - $x [expr {abs($yg)}] stub none]
-        }
         lappend list [list $b [expr {[lindex $sd 0] - 0.6}] [lindex [dict get $p B] 1] m1 down]
     }
     set element($name) [list $def [dict get $p bbox] $list]
@@ -466,6 +410,16 @@ proc capunit {letter} {
 
 proc flipx {x mirror} { return [expr {$mirror ? -$x : $x}] }
 
+# Track k over, under or inside a row whose cells span ymin to ymax
+proc track {dir k origin ymin ymax} {
+    global pitch
+    switch $dir {
+        up   { return [expr {$origin + $ymax + 0.8 + $k * $pitch}] }
+        down { return [expr {$origin + $ymin - 0.8 - $k * $pitch}] }
+        band { return [expr {$origin + $ymin + 2.4 + $k * $pitch}] }
+    }
+}
+
 set top 0.0
 set rowcount 0
 set serial 0
@@ -474,7 +428,12 @@ foreach {kind left right} $rows {
 
     # placement along the row, outwards from the spine
     set items {}
+    set ymax -1e9; set ymin 1e9
     foreach side {0 1} names [list $left $right] {
+        if {$kind eq "mos"} {
+            set names [concat {*}[lmap name $names {
+                expr {[info exists element($name)] ? $name : [list ${name}n ${name}p]} }]]
+        }
         set cursor $inner
         foreach name $names {
             if {$kind eq "mos"} {
@@ -487,6 +446,8 @@ foreach {kind left right} $rows {
             lassign $bbox bx1 by1 bx2 by2
             set x [expr {$side ? $cursor + $bx2 : -$cursor - $bx2}]
             set cursor [expr {$cursor + $bx2 - $bx1 + $gap}]
+            set ymax [expr {max($ymax, $by2)}]
+            set ymin [expr {min($ymin, $by1)}]
             lappend items [list $side $name $def $x $by1 $by2 $pinlist $extra]
         }
     }
@@ -494,31 +455,21 @@ foreach {kind left right} $rows {
     # one track per net and side in each band, A and B nearest the devices
     array unset slot
     array unset next
-    set used(up) 0; set used(down) 0; set used(band) 0
-    set ymax -1e9; set ymin 1e9
-    foreach item $items {
-        lassign $item side name def x by1 by2 pinlist
-        set ymax [expr {max($ymax, $by2)}]
-        set ymin [expr {min($ymin, $by1)}]
-    }
+    array set used {up 0 down 0 band 0}
     foreach pass {1 0} {
-      foreach item $items {
-        lassign $item side name def x by1 by2 pinlist
-        foreach pin $pinlist {
-            lassign $pin net px py layer dir
-            if {$layer in {stub m1stub}} continue
-            if {($net in $matched) != $pass} continue
-            if {![info exists slot($side,$dir,$net)]} {
-                # A and B tracks get an empty track on each side
+        foreach item $items {
+            set side [lindex $item 0]
+            foreach pin [lindex $item 6] {
+                lassign $pin net px py layer dir
                 set wide [expr {$net in $matched}]
-                if {![info exists next($side,$dir)]} { set next($side,$dir) 0 }
-                set count [expr {$next($side,$dir) + $wide}]
+                if {$layer in {stub m1stub} || $wide != $pass || [info exists slot($side,$dir,$net)]} continue
+                # A and B tracks get an empty track on each side
+                set count [expr {[incr next($side,$dir) 0] + $wide}]
                 set slot($side,$dir,$net) [expr {2 * $count + $side}]
                 set next($side,$dir) [expr {$count + 1 + $wide}]
                 set used($dir) [expr {max($used($dir), 2 * $next($side,$dir))}]
             }
         }
-      }
     }
 
     if {$kind eq "mos"} {
@@ -550,17 +501,16 @@ foreach {kind left right} $rows {
                     metal6 [expr {$half - 1.0}] [expr {-$half + 0.2}] [expr {$tab + 1.3}] [expr {-$half + 1.9}] \
                     metal5 $tab [expr {-$half + 0.2}] [expr {$tab + 2.4}] [expr {-$half + 1.9}] \
                     via5 [expr {$tab + 0.25}] [expr {-$half + 0.65}] [expr {$tab + 1.05}] [expr {-$half + 1.45}]] {
-                set a [expr {$x + [flipx $x1 $side]}]
-                set b [expr {$x + [flipx $x2 $side]}]
-                rect $layer [expr {min($a, $b)}] [expr {$origin + $y1}] [expr {max($a, $b)}] [expr {$origin + $y2}]
+                rect $layer [expr {$x + [flipx $x1 $side]}] [expr {$origin + $y1}] \
+                            [expr {$x + [flipx $x2 $side]}] [expr {$origin + $y2}]
             }
         }
         foreach pin $pinlist {
             lassign $pin net px py layer dir
+            set xp [expr {$x + [flipx $px $side]}]
+            set yp [expr {$origin + $py}]
             if {$layer in {stub m1stub}} {
                 # the unused top gate contact gets the minimum metal area
-                set xp [expr {$x + [flipx $px $side]}]
-                set yp [expr {$origin + $py}]
                 if {$layer eq "stub"} {
                     vwire metal2 $xp [expr {$yp - 0.05}] [expr {$yp + 0.62}] 0.2
                 } else {
@@ -568,14 +518,7 @@ foreach {kind left right} $rows {
                 }
                 continue
             }
-            set k $slot($side,$dir,$net)
-            switch $dir {
-                up   { set ytrack [expr {$base + $ymax + 0.8 + $k * $pitch}] }
-                down { set ytrack [expr {$base + $ymin - 0.8 - $k * $pitch}] }
-                band { set ytrack [expr {$base + $ymin + 2.4 + $k * $pitch}] }
-            }
-            set xp [expr {$x + [flipx $px $side]}]
-            set yp [expr {$origin + $py}]
+            set ytrack [track $dir $slot($side,$dir,$net) $base $ymin $ymax]
             switch $layer {
                 sd - sdtiny {
                     if {$layer eq "sdtiny"} { vwire metal2 $xp [expr {$yp - 0.26}] [expr {$yp + 0.26}] 0.2 }
@@ -624,12 +567,7 @@ foreach {kind left right} $rows {
     # tracks to the spine
     foreach key [array names reach] {
         lassign [split $key ,] side dir net
-        set k $slot($key)
-        switch $dir {
-            up   { set ytrack [expr {$origin + $ymax + 0.8 + $k * $pitch}] }
-            down { set ytrack [expr {$origin + $ymin - 0.8 - $k * $pitch}] }
-            band { set ytrack [expr {$origin + $ymin + 2.4 + $k * $pitch}] }
-        }
+        set ytrack [track $dir $slot($key) $origin $ymin $ymax]
         hwire metal4 $ytrack $reach($key) $column($net)
         pad via4 $column($net) $ytrack
     }
@@ -661,9 +599,8 @@ set trim {ap 221.0 an 230.0}
 foreach {net length} $trim {
     set y1 [lindex [lsort -real $tracks($net)] 0]
     set inward [expr {$column($net) < 0 ? 1 : -1}]
-    set x1 [expr {$column($net) - 0.15 * $inward}]
-    set x2 [expr {$column($net) + $trimwidth * $inward}]
-    rect metal5 [expr {min($x1, $x2)}] [expr {$y1 - $length}] [expr {max($x1, $x2)}] $y1
+    rect metal5 [expr {$column($net) - 0.15 * $inward}] [expr {$y1 - $length}] \
+                [expr {$column($net) + $trimwidth * $inward}] $y1
 }
 
 foreach net $nets {
