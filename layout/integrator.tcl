@@ -146,8 +146,12 @@ set gates {
 }
 
 foreach {name wn wp d g s} $gates {
-    set gb [expr {$g eq "vss" ? "vdd" : [string match *_b $g] ? [string range $g 0 end-2] : "${g}_b"}]
-    lappend mos ${name}n n $wn 0.13 1 $d $g $s vss ${name}p p $wp 0.13 1 $d $gb $s vdd
+    switch -glob $g {
+        vss     { set complement vdd }
+        *_b     { set complement [string range $g 0 end-2] }
+        default { set complement ${g}_b }
+    }
+    lappend mos ${name}n n $wn 0.13 1 $d $g $s vss ${name}p p $wp 0.13 1 $d $complement $s vdd
 }
 
 # ---------------------------------------------------------------------------
