@@ -133,16 +133,16 @@ set gates {
     s_dad2  8     16   bn         dad    snn
     s_dsb1  8     16   bp         dsb    snn
     s_dsb2  8     16   bn         dsb    snp
-    d_ap1   1     2    ap         vss    vcm
-    d_ap2   1     2    ap         vss    vcm
-    d_an1   1     2    an         vss    vcm
-    d_an2   1     2    an         vss    vcm
+    d_ap1   9     16   ap         vss    vcm
+    d_ap2   9     16   ap         vss    vcm
+    d_an1   9     16   an         vss    vcm
+    d_an2   9     16   an         vss    vcm
     d_bp    2     4    bp         vss    vcm
     d_bn    2     4    bn         vss    vcm
-    h_dad1  0.5   1    snp        dad_b  snp
-    h_dad2  0.5   1    snn        dad_b  snn
-    h_dsb1  0.5   1    snn        dsb_b  snn
-    h_dsb2  0.5   1    snp        dsb_b  snp
+    h_dad1  4     8    snp        dad_b  snp
+    h_dad2  4     8    snn        dad_b  snn
+    h_dsb1  4     8    snn        dsb_b  snn
+    h_dsb2  4     8    snp        dsb_b  snp
 }
 
 foreach {name wn wp d g s} $gates {
@@ -595,11 +595,11 @@ foreach {first second} {ap bp an bn} {
     set tracks($second) $both
 }
 
-# B's top plate meets more switch wiring than A's (the wide dump switches),
-# so A's column runs on below its last track as a 4 um strip until the
-# extracted parasitics agree.
+# B's top plate still meets a little more wiring than A's, so A's column
+# runs on below its last track as a 4 um strip until the extracted
+# parasitics agree.
 set trimwidth 4.0
-set trim {ap 221.0 an 230.0}
+set trim {ap 54.0 an 53.0}
 foreach {net length} $trim {
     set y1 [lindex [lsort -real $tracks($net)] 0]
     set inward [expr {$column($net) < 0 ? 1 : -1}]
