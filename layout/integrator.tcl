@@ -316,11 +316,9 @@ snap internal
 
 foreach {name type wf l nf d g s b} $mos {
     set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    # Under 0.6 um the gate and drain vias of the generator collide, so the
-    # gate leaves on Metal1 through a ring that is open at top and bottom.
-    set tiny [expr {$wf < 0.6}]
-    set options [expr {$tiny ? {viagate 0 gtc 0 gbc 0 full_metal 0} : {}}]
-    set def [devicecell $kind w $wf l $l nf $nf guard 1 {*}$options]
+    # Under 0.6 um the generator's gate and drain vias collide.
+    if {$wf < 0.6} { error "$name: finger of $wf um is under 0.6 um" }
+    set def [devicecell $kind w $wf l $l nf $nf guard 1]
     set p [pins $def]
     if {$nf == 1} {
         set sd [list [lindex [dict get $p D] 0] [lindex [dict get $p S] 0]]
@@ -342,18 +340,14 @@ foreach {name type wf l nf d g s b} $mos {
     set list {}
     set k 0
     foreach x $sd {
-        lappend list [list [expr {$k % 2 ? $s : $d}] $x $ysd [expr {$tiny ? "sdtiny" : "sd"}] up]
+        lappend list [list [expr {$k % 2 ? $s : $d}] $x $ysd sd up]
         incr k
     }
     foreach x $gates {
-        lappend list [list $g $x [expr {-abs($yg)}] [expr {$tiny ? "gtiny" : "m2"}] down]
-        lappend list [list - $x [expr {abs($yg)}] [expr {$tiny ? "m1stub" : "stub"}] none]
+        lappend list [list $g $x [expr {-abs($yg)}] m2 down]
+        lappend list [list - $x [expr {abs($yg)}] stub none]
     }
-    if {$tiny} {
-        lappend list [list $b [expr {[lindex $sd 0] - 0.51}] $ysd m1 down]
-    } else {
-        lappend list [list $b [expr {[lindex $sd 0] - 0.6}] [lindex [dict get $p B] 1] m1 down]
-    }
+    lappend list [list $b [expr {[lindex $sd 0] - 0.6}] [lindex [dict get $p B] 1] m1 down]
     set element($name) [list $def [dict get $p bbox] $list]
 }
 
@@ -466,7 +460,7 @@ foreach {kind left right} $rows {
             foreach pin [lindex $item 6] {
                 lassign $pin net px py layer dir
                 set wide [expr {$net in $matched}]
-                if {$layer in {stub m1stub} || $wide != $pass || [info exists slot($side,$dir,$net)]} continue
+                if {$layer eq "stub" || $wide != $pass || [info exists slot($side,$dir,$net)]} continue
                 # A and B tracks get an empty track on each side
                 set count [expr {[incr next($side,$dir) 0] + $wide}]
                 set slot($side,$dir,$net) [expr {2 * $count + $side}]
@@ -513,29 +507,20 @@ foreach {kind left right} $rows {
             lassign $pin net px py layer dir
             set xp [expr {$x + [flipx $px $side]}]
             set yp [expr {$origin + $py}]
-            if {$layer in {stub m1stub}} {
+            if {$layer eq "stub"} {
                 # the unused top gate contact gets the minimum metal area
-                if {$layer eq "stub"} {
-                    vwire metal2 $xp [expr {$yp - 0.05}] [expr {$yp + 0.62}] 0.2
-                } else {
-                    vwire metal1 $xp $yp [expr {$yp + 0.6}] 0.2
-                }
+                vwire metal2 $xp [expr {$yp - 0.05}] [expr {$yp + 0.62}] 0.2
                 continue
             }
             set ytrack [track $dir $slot($side,$dir,$net) $base $ymin $ymax]
             switch $layer {
-                sd - sdtiny {
-                    if {$layer eq "sdtiny"} { vwire metal2 $xp [expr {$yp - 0.26}] [expr {$yp + 0.26}] 0.2 }
+                sd {
                     pad via2 $xp $yp
                     vwire metal3 $xp $yp $ytrack 0.2
                     pad via3 $xp $ytrack
                 }
-                m1 - m2 - gtiny {
-                    if {$layer eq "gtiny"} {
-                        vwire metal1 $xp $yp [expr {$yp - 0.8}] 0.2
-                        set yp [expr {$yp - 0.8}]
-                    }
-                    if {$layer ne "m2"} { pad via1 $xp $yp }
+                m1 - m2 {
+                    if {$layer eq "m1"} { pad via1 $xp $yp }
                     vwire metal2 $xp $yp $ytrack 0.2
                     pad via2 $xp $ytrack
                     pad via3 $xp $ytrack
