@@ -60,7 +60,7 @@ extract: build
 	signoff run $(DRAWN) --only drc,lvs || exit 1; \
 	signoff extract $(DRAWN) integrator || exit 1; \
 	$(PYTHON) -m esphal.parasitics build/extracted/integrator.spice || exit 1; \
-	$(PYTHON_EXE) layout/png.py build/layout/integrator.gds layout/integrator.png || exit 1; \
+	$(PYTHON_EXE) layout/png.py build/layout/integrator.gds doc/integrator_layout.png || exit 1; \
 	echo "make extract: $$(( $$(date +%s) - start )) s wall time"
 
 # -- sequencer ---------------------------------------------------------------

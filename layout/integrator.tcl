@@ -125,8 +125,8 @@ set gates {
     s_abv2  6     4    an_bottom  abv    vcm
     s_bbv1  12    4    bp_bottom  bbv    vcm
     s_bbv2  12    4    bn_bottom  bbv    vcm
-    s_shr1  8     16   ap         shr    bp
-    s_shr2  8     16   an         shr    bn
+    s_shr1  6     12   ap         shr    bp
+    s_shr2  6     12   an         shr    bn
     s_bcl1  4     4    bp         bcl    vcm
     s_bcl2  4     4    bn         bcl    vcm
     s_dad1  8     16   bp         dad    snp
