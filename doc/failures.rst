@@ -260,3 +260,56 @@ of the conversion on the reduced reference, right after a stop 20 ns past
 the strobe. The strobe record now stops once a strobe, 1.5 ns before it,
 and reads each decision with the next residue; it has not been run again,
 so the residual offset has no figure from this session.
+
+21. Switches at the common mode on the slow corners
+---------------------------------------------------
+
+The dumps did not settle at the slow corners because of the switches, not
+the OTA. At 1.08 V and -20 C a 1u/0.13u NMOS passing 0.45 V has its gate
+only about 0.1 V over threshold, and its PMOS partner, whose gate sits at
+ground, is off at any supply: a 1u/2u gate measured 16 kOhm at 0.45 V and
+74 kOhm at 0.55 V at ss_cold (2.8 and 4.7 kOhm at tt). B dumps through its
+top-plate switch and its bottom-plate switch to VCM in series, about
+24 kOhm against 1.5 pF, so a steered conversion at ss_cold left 27 % of
+the first dump on B (residue -0.178 V where tt read -0.242 V) and a
+summing-node error of 2.2 mV. The ota bench had shown the OTA faster at
+ss_cold than at tt. The switches that pass the common mode were widened
+(dump 8u/16u, B's bottom plate 12u, share 6u/12u, CSS and CSR bottom plates
+and A's bottom plate 6u, CF reset and B clear 4u). A steered run then read
+-0.2475 V after the first dump at both tt and ss_cold, and the transfer
+bench's end-point gain at ss_cold went from 0.894 to 0.990. This is the
+third attempt on the corner transfer row.
+
+22. Halving unbalanced by the wider switches
+--------------------------------------------
+
+Widening the switches on B's top plate left A's dummies at their old
+sizes, so B carried about 40 fF more junction and overlap capacitance than
+A, and the dump switches' half-size charge dummies were an eighth of their
+switches. The crossed-corner halving runs read a ratio error of -0.65 to
+-1.14 %, and a steered tt conversion after the trim read 10 codes low
+(code 6 for 16.5 LSB) while the trim-mode residue was the same: A holds no
+charge in TRIM_MODE, so the trim cannot see an error that scales with A's
+charge. The imbalance was first found while drawing the integrator, by
+adding up the switch widths on each plate. A's dummies now carry B's switch widths (9u/16u each) and the
+charge dummies are half of the dump switches (4u/8u); the same steered
+conversion then read 17. The nominal halving bench still read 0.29 % with
+an 8u/16u share switch, whose charge injection grows with the plates'
+voltage, so the share switch went to 6u/12u, which still settles within
+4e-4 at ss_cold by the measured on-resistance.
+
+23. Common-mode noise, third attempt
+------------------------------------
+
+The summing nodes' common-mode noise in the CDS samples (entry 15) comes
+from a weak common-mode loop: the CMFB senses the outputs through 200 fF
+capacitors onto the gates of the top current sources, about 1.4 pF, so
+the loop keeps only about a fifth of its transconductance. Sense
+capacitors of 800 fF brought the CDS event from 1052 to 641 uV and the
+estimate from 2.47 to 1.77 LSB at ff_hot; 1.55 pF brought 543 uV and
+1.60 LSB. The other events sum to about 1.2 LSB at the worst code on
+their own, so the row stays open at about 1.6 to 1.8 LSB. The smaller
+refresh ratio that came with the larger sense capacitors slowed the
+common mode after power-up, and the start-up bench at ff_hot failed to
+settle within its 6 us run; the refresh capacitors were then raised to
+keep the ratio near one half.

@@ -177,8 +177,8 @@ set caps {
     u    14.1  cun       vcm
     C    23    cmo       outp
     c    23    cmo       outn
-    P    11.5  cm_plate  cmp
-    p    11.5  cm_plate  cmn
+    P    16    cm_plate  cmp
+    p    16    cm_plate  cmn
     Q    8.2   bp1o      vdd
     q    8.2   bp2o      vdd
     N    16    bn1o      vss

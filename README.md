@@ -64,8 +64,9 @@ reason.
 
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which judges every row of the specification), xschem, ngspice 45
-with its Icarus cosimulation (ivlng), Icarus Verilog, Python 3.11 and the
-IHP SG13G2 PDK in `$PDK_ROOT`. Two commands set up the project and run its
+with its Icarus cosimulation (ivlng), Icarus Verilog, Magic, netgen,
+KLayout with its Python module, Python 3.11 and the IHP SG13G2 PDK in
+`$PDK_ROOT`. Two commands set up the project and run its
 main job, then its tests:
 
 ```
@@ -79,7 +80,9 @@ three transients side by side, and it prints each code against its ideal
 code and its own wall time (about 50 minutes on this machine with other
 runs sharing the cores). Continuous integration runs `.ci/run`, which
 does the same set-up and tests from a clean clone, then `signoff run` of
-the whole configuration, and prints `signoff/pending`.
+both configurations side by side (the column, `signoff/esphal.toml`, and
+the drawn integrator, `signoff/integrator.toml`), and prints
+`signoff/pending`.
 
 ## 3. Make targets
 
@@ -90,7 +93,8 @@ signed off.
 | Target | What it does |
 |---|---|
 | `make setup` | installs the pinned Python packages and builds everything |
-| `make build` | netlists the xschem cells and compiles the sequencer for cosimulation |
+| `make build` | netlists the xschem cells, compiles the sequencer for cosimulation and draws the integrator |
+| `make extract` | draws the integrator, runs DRC and LVS, extracts it, prints the A/B top-plate parasitics and writes `doc/integrator_layout.png` |
 | `make test` | runs the unit tests |
 | `make typical` | the transfer bench at tt, each code against its ideal code, with its wall time |
 | `make trim SEED=7` | the production trim on one mismatch sample at 27 C and 1.2 V, then the residual offset in volts |
@@ -112,9 +116,10 @@ The layout follows one block per folder level.
 | `rtl/` | the conversion sequencer and its cosimulation wrapper |
 | `benches/` | the sign-off benches and their scripts, and two designing configurations (crossed corners, benches outside CI) |
 | `esphal/` | measurements, the trim routine and the steered-transient driver |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the integrator's Magic script and the helpers that finish and picture its GDS |
+| `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, corner records and the layout picture |
 
 ## 5. Run time
 
