@@ -58,7 +58,7 @@ The table gives each figure as printed.
 The buffer holds its margin at every crossing. The halving errors are
 the A/B imbalance of entry 22, of the same size at all three crossings,
 and the start-up that did not settle is the slow common-mode start of
-entry 23, which the tt-to-ff_hot start-up bench showed too. Both were
+entry 23, which the start-up bench at ff_hot showed too. Both were
 mended after this run (the nominal halving bench at tt then read
 0.27 %, and start-up at ff_hot 1.286 us), and `make crossed` was not run
 again on the mended netlist. The ota bench ran out of its 20 minutes
