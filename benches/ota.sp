@@ -136,6 +136,10 @@ vbcl_b   bcl_b     0  {vdd}
 * four instances at once costs more than four of one, and every AC run
 * solves it again.
 .control
+* Where gmin stepping fails, the transient fallback's default 10 us leaves
+* the 100 MOhm summing-node paths unsettled, and the output extremes read
+* a gain of the wrong operating point, so the fallback runs for 2 ms.
+optran 1 1 1 1u 2m 0
 save v(otap) v(otan) v(outp) v(outn) v(snp) v(snn) v(vcm) vsupply#branch
 save vdmp#branch vdmn#branch
 foreach loop cmfb bn1 bn2 bp1 bp2
