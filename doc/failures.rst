@@ -313,3 +313,20 @@ refresh ratio that came with the larger sense capacitors slowed the
 common mode after power-up, and the start-up bench at ff_hot failed to
 settle within its 6 us run; the refresh capacitors were then raised to
 keep the ratio near one half.
+
+24. OTA gain at the low extreme at ss_cold
+------------------------------------------
+
+Run R3 read 73.6 dB at ss_cold in the first dump's network with the output
+at VCM - 0.125 V, and 79.2 dB in the later dumps' network, where run R2
+read 97.9 dB; every other reading of the ota bench stayed at 90 dB or
+more, and a rerun of the bench alone repeated 73.6 dB. The same networks
+in the drawn integrator's own bench, whose transient operating point runs
+for 2 ms, read 96.9 dB at ss_cold on the extracted netlist. The ota
+bench's operating point came from the transient fallback with its default
+10 us, which leaves the 100 MOhm summing-node paths unsettled, so the
+reading belonged to the wrong operating point and not to the output
+stack. With the fallback run for 2 ms the ota bench read 97.9 and
+97.88 dB in those two readings at ss_cold, and 90.02 to 98.57 dB over
+the five corners, with the phase margins unchanged (`signoff sim` of the
+ota bench at every corner, commit 463fd2a, after run R3).

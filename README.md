@@ -19,46 +19,76 @@ column's reference pair only once per conversion.
 
 ## 1. Results
 
+### 1.1 Column
+
 The table gives the state of each row of the specification. Every figure
-comes from the schematic (transistor-level netlists of the xschem cells,
-with junction areas and estimated wire loads); no layout is drawn yet and
-the model is not built yet. Run R2 is `.ci/run` in a clean clone of commit
-fb37d74 with an empty HOME, started on 2026-12-20 at 13:30 on this
-machine, with up to four other simulations sharing the cores in its first
-35 minutes. The table gives the worst value over the row's corners or
-samples.
+in it comes from the schematic (transistor-level netlists of the xschem
+cells, with junction areas and estimated wire loads); the model is not
+built yet. Run R3 is `.ci/run` in a clean clone of commit 515c099 with an
+empty HOME, started on 2026-12-20 at 19:19 on this machine with no other
+simulation running. The table gives the worst value over the row's corners
+or samples. Run R4 is `signoff sim` of the ota bench alone at every
+corner on commit 463fd2a, after a fix of that bench's operating point
+(design failures, entry 24); R3 had read 73.6 dB at ss_cold there.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 2 LSB (640 reads 638, six centres one low) | tt | R2 | not met |
-| Transfer error, every corner | at most 2 LSB | 177 LSB | ss_cold (73 ss_hot, 2 tt, 1 ff_cold, 0 ff_hot) | R2 | not met |
+| Transfer error, typical | at most 0.75 LSB | 2 LSB (16 reads 18, 512 reads 514, 768 reads 770) | tt | R3 | not met |
+| Transfer error, every corner | at most 2 LSB | 47 LSB | ss_cold (7 ss_hot, 2 at tt, ff_cold and ff_hot) | R3 | not met |
 | Model agreement | at most 1 LSB | model not built | | | not built |
-| OTA DC gain | at least 80 dB | 90.0 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R2 | met |
-| OTA phase margin | at least 60 deg | 59.89 deg | ff_hot (61.1 ff_cold) | R2 | not met |
-| CMFB phase margin | at least 45 deg | 74.5 deg | ss_cold | R2 | met |
-| Booster phase margin | at least 45 deg | 47.7 deg | ff_cold | R2 | met |
-| Halving ratio | at most 0.1 % | 0.239 % | tt, worst of 20 samples (0.170 and 0.154 % on two more, the rest 0.04 to 0.09 %) | R2 | not met |
+| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R4 | met |
+| OTA phase margin | at least 60 deg | 59.82 deg | ff_hot, unity-gain sampling network | R3 | not met |
+| CMFB phase margin | at least 45 deg | 71.35 deg | ss_cold | R3 | met |
+| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R3 | met |
+| Halving ratio | at most 0.1 % | 0.446 % | tt, sample 19 (all 20 samples 0.23 to 0.45 %) | R3 | not met |
 | Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
-| Buffer phase margin | at least 45 deg | 45.72 deg | ff_cold | R2 | met |
-| Start-up | at most 5 us | 1.161 us | tt, ff_cold and ff_hot (0.91 ss_hot, 0.79 ss_cold) | R2 | met |
+| Buffer phase margin | at least 45 deg | 45.72 deg | ff_cold | R3 | met |
+| Start-up | at most 5 us | 1.286 us | every corner (1.285 to 1.286 us) | R3 | met |
 | DNL, INL | 0.9 and 1.5 LSB | model not built | | | not built |
-| Noise at 80 C | at most 1 LSB | 2.47 LSB | ff_hot (2.12 tt, 1.92 ss_hot), worst code 340 | R2, estimate from .noise | not met |
-| Power | at most 1.1 mW | 0.917 mW | tt | R2 | met |
+| Noise at 80 C | at most 1 LSB | 1.73 LSB | ff_hot (1.51 to 1.73 over the three 80 C corners), an estimate from .noise | R3 | not met |
+| Power | at most 1.1 mW | 0.919 mW | tt | R3 | met |
 | Sequencer bench and flow | 0 failures, no violation, slack of 0 or more | not built | | | not built |
 
-The OTA bench also prints the noise factor (2.15 to 2.21 at the corners)
-and the output common-mode error, which reads up to 48 mV at ff_cold
-against the 10 mV aimed at. The comparator's own bench (`make comparator`,
-run on its branch at commit dc79d37) gave an offset sigma of 0.83 mV over
-20 samples, trim steps of 0.19 to 0.27 mV near zero that move 4 to 5 % over
-temperature, and a decision in 1.57 ns at ss_cold for a 0.1 LSB input.
-The ff corners convert within one code, the slow corners do not settle
-their dumps, and the tt transfer keeps a bow of up to 2 LSB; the design
-failures document gives the causes found so far.
+The slow corners improved most: the switches that pass the common mode
+were too weak at 1.08 V, and after widening them the end-point gain at
+ss_cold reads 0.977 (0.894 in run R2) and the worst corner error fell from
+177 to 47 LSB, which is still far outside the row. The halving ratio
+carries a systematic error of about +0.24 % a step in every sample, and
+the summing-node error of samples 2 to 5 reads 136 to 153 uV. The design
+failures document gives the causes found so far and the attempts on each
+row. Only a `SIGNOFF PASS` from `signoff run` signs the design off; a run
+that ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`,
+with its reason.
 
-Only a `SIGNOFF PASS` from `signoff run` signs the design off. A run that
-ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`, with its
-reason.
+### 1.2 Drawn integrator
+
+The integrator is drawn in Magic from the kit's own device generators
+(`layout/integrator.tcl`) and signed off in its own configuration,
+`signoff/integrator.toml`, whose one row is the OTA's DC gain on the
+extracted netlist. In run R3 that configuration ended in `SIGNOFF PASS`:
+the kit's DRC deck is clean, netgen matches the layout to the schematic
+(without its estimated wire loads), and the planted layout fault (one of
+A's dummies left out) is caught by LVS. The column benches still simulate
+the schematic integrator.
+
+The following table gives the drawn block's figures.
+
+| Figure | Value | Run |
+|---|---|---|
+| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold, 98.68 ff_cold) | R3 |
+| Size | 350.2 um by 840.4 um (0.294 mm2) | R3 |
+| Extracted wiring capacitance | 5.78 pF in all | R3 |
+| A and B top-plate parasitics | 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half), matched within 0.16 fF | `make extract` at 515c099 |
+
+The capacitors are unit `cap_cmim` cells in common-centroid arrays with a
+ring of dummies, the two half circuits mirror each other about a central
+wiring spine, and the OTA's input pair and sinks are split four ways in
+common centroid across it. A's top plate carries a short Metal5 strip
+that trims its wiring to B's. The column is drawn 350 um wide, not at the
+20 um pitch that the reference bus and the row load assume. The picture
+is `doc/integrator_layout.png`, written by `make extract`.
+
+![Integrator layout](doc/integrator_layout.png)
 
 ## 2. Getting started
 
@@ -123,16 +153,34 @@ The layout follows one block per folder level.
 
 ## 5. Run time
 
-The repaired column simulates at 130 to 160 s of one thread per simulated
-microsecond at tt, about three times the first cut, because each of the
-three repairs slowed the transient on its own (the design failures
-document, entry 17). Run R2 took 97 minutes (5816 s) in all on 8 cores. Its CPU time per
-bench, summed over the ngspice processes of each bench, was: transfer 421 minutes, halving 141, start-up 77, ota 39, power 10, noise 8, buffer under 1 (696 CPU-minutes in all; the monitor sampled every 10 s, so the short AC runs are under-counted). The
-transfer bench sets the wall time: its trim (six conversions at 27 C) and
-its three centre transients form a chain of about 17 us of transient at
-every corner, and the five corners run side by side. The whole CI is
-above the 45 minutes aimed at for the schematic, and the offset bench runs
-outside it (`make mismatch`) for that reason. R2 ended in SIGNOFF FAIL only
-because the pending list of its commit was the first cut's: it still held
-the OTA gain row, now met, and lacked the OTA phase margin row; the next
-commit lists exactly the 13 rows that R2 failed.
+The repaired column simulates at 130 to 160 s of one thread per
+simulated microsecond at tt, about three times the first cut, because each
+of the three repairs of the first review slowed the transient on its own
+(the design failures document, entry 17). Run R3 took 91 minutes
+(5442 s) in all on 8 cores with no other simulation on the machine, where
+45 minutes are aimed at for the schematic. Both configurations ran side
+by side; the drawn integrator's finished within its first 15 minutes.
+The CPU time of each bench, summed over its ngspice processes by a
+monitor that sampled every 10 s (so the short AC runs are under-counted),
+was as follows.
+
+| Bench | CPU time (minutes) |
+|---|---|
+| transfer | 414.5 |
+| halving | 131.0 |
+| start-up | 64.9 |
+| ota | 36.3 |
+| ota on the drawn integrator | 20.9 |
+| power | 7.4 |
+| noise | 6.9 |
+| buffer | 0.2 |
+| all | 682.0 |
+
+The transfer bench sets the wall time: its trim (six conversions at 27 C)
+and its three centre transients form a chain of about 17 us of transient
+at every corner, and the five corners run side by side, so the ss_cold
+chain ends last. The offset bench runs outside CI (`make mismatch`) for
+the same reason. R3 ended in `SIGNOFF FAIL` on the column only because the
+OTA gain row failed at ss_cold without a pending row. That reading came
+from an unsettled operating point of the ota bench, which was fixed after
+R3 and rerun at every corner (R4), but the whole CI was not run again.
