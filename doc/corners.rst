@@ -59,10 +59,59 @@ The buffer holds its margin at every crossing. The halving errors are
 the A/B imbalance of entry 22, of the same size at all three crossings,
 and the start-up that did not settle is the slow common-mode start of
 entry 23, which the start-up bench at ff_hot showed too. Both were
-mended after this run (the nominal halving bench at tt then read
-0.27 %, and start-up at ff_hot 1.286 us), and `make crossed` was not run
-again on the mended netlist. The ota bench ran out of its 20 minutes
-under the load of that run and has no crossed figure.
+mended after this run. The ota bench ran out of its 20 minutes under the
+load of that run and has no figure from it.
+
+Run X2 is `make crossed` again on the mended netlist, commit 8bf8c9a
+(with the ota bench's 2 ms operating point), from 21:16 to 21:31 on
+2026-12-20, on the schematic with no other simulation running.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff, 1.08 V, 80 C
+     - ss transistors, bcs passives
+     - ff transistors, wcs passives
+   * - OTA DC gain (at least 80 dB)
+     - 89.32 dB
+     - 97.83 dB
+     - 90.04 dB
+   * - OTA phase margin (at least 60 deg)
+     - 59.1 deg
+     - 65.25 deg
+     - 62.44 deg
+   * - CMFB phase margin (at least 45 deg)
+     - 72.99 deg
+     - 71.34 deg
+     - 74.41 deg
+   * - booster phase margin (at least 45 deg)
+     - 49.13 deg
+     - 52.7 deg
+     - 48.85 deg
+   * - buffer phase margin (at least 45 deg)
+     - 54.06 deg
+     - 55.24 deg
+     - 51.07 deg
+   * - start-up (at most 5 us)
+     - 1.286 us
+     - 1.161 us
+     - 1.286 us
+   * - halving ratio error (at most 0.1 %)
+     - 0.246 %
+     - 0.554 %
+     - 0.146 %
+   * - summing-node error per dump, worst
+     - 20.1 uV
+     - 19.8 uV
+     - 11.7 uV
+
+Two rows fail at the crossings, both as at the specification's corners
+and listed there: the OTA's phase margin in the unity-gain sampling
+network (59.1 deg at fast process, low supply and 80 C, like 59.82 deg at
+ff_hot), and the halving ratio, whose systematic error per step is
+largest with slow transistors against fast passives (0.554 %). Start-up,
+the buffer and the OTA's gain and other margins hold at every crossing.
 
 3. Mismatch
 -----------

@@ -56,7 +56,8 @@ ss_cold reads 0.977 (0.894 in run R2) and the worst corner error fell from
 carries a systematic error of about +0.24 % a step in every sample, and
 the summing-node error of samples 2 to 5 reads 136 to 153 uV. The design
 failures document gives the causes found so far and the attempts on each
-row. Only a `SIGNOFF PASS` from `signoff run` signs the design off; a run
+row, and the corner records give the crossed corners (run X2), where the
+same two rows, the OTA phase margin and the halving ratio, fail. Only a `SIGNOFF PASS` from `signoff run` signs the design off; a run
 that ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`,
 with its reason.
 
