@@ -13,10 +13,12 @@ CONFIG   := signoff/esphal.toml
 DRAWN    := signoff/integrator.toml
 SEED     ?= 7
 SEEDS    ?= 20
+RECORD   ?= build/signoff
+RUN      ?=
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator signoff clean
+.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator signoff datasheet clean
 
 all: build
 
@@ -105,6 +107,12 @@ signoff: build test
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending ---"
 	@cat signoff/pending
+
+# -- datasheet ---------------------------------------------------------------
+# The plots are read from a finished sign-off run. RECORD may name another
+# run's build/signoff folder, and RUN names that run in each title.
+datasheet:
+	$(PYTHON) doc/plots.py $(RECORD) --out doc --run "$(RUN)"
 
 clean:
 	rm -rf build
