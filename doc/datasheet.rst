@@ -184,7 +184,7 @@ the column ties together and the ota bench opens.
 3.1 Conversion
 ~~~~~~~~~~~~~~
 
-A conversion takes twelve clock cycles: two sampling cycles and ten bit
+A conversion takes twelve clock cycles, two sampling cycles and ten bit
 cycles. Phase 1 is CLK high and phase 2 is CLK low, with non-overlap gaps
 from the phase generator. The cycles are as follows.
 
@@ -224,7 +224,7 @@ from the phase generator. The cycles are as follows.
 CF stays in the loop through all ten bit cycles, so the integrator output
 is held in phase 1 and strobed there. The strobe at the start of a cycle
 sets the comparator's SR latch, whose output steers the dump of phase 2 in
-the same cycle: a high decision subtracts and a low one adds. The sign
+the same cycle. A high decision subtracts and a low one adds. The sign
 comes from connecting B+ and B- to the same or the opposite summing nodes.
 
 3.2 Switch groups
@@ -711,8 +711,9 @@ at three crossed corners in X2. The figures are given below.
      - 19.8 uV
      - 11.7 uV
 
-The same two rows fail here as at the specification's corners: the OTA
-phase margin in the unity-gain sampling network and the halving ratio.
+The same two rows fail here as at the specification's corners. These are
+the OTA phase margin in the unity-gain sampling network and the halving
+ratio.
 
 5. Power
 --------
