@@ -16,7 +16,7 @@ SEEDS    ?= 20
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator signoff clean
+.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator logic signoff clean
 
 all: build
 
@@ -69,6 +69,12 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
 rtl: $(SEQUENCER)
+
+# The testbench and the reset test in Icarus, then the sequencer through the
+# stock OpenROAD flow in build/flow.
+logic:
+	$(PYTHON) benches/logic.py
+	flow/run.sh
 
 # -- tests and simulations ---------------------------------------------------
 test:
