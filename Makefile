@@ -9,6 +9,7 @@ PYTHON_EXE ?= $(PYTHON)
 CELLS    := integrator comparator reference_buffer bias phase_generator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
+MODEL    := build/model/column.vvp
 CONFIG   := signoff/esphal.toml
 DRAWN    := signoff/integrator.toml
 SEED     ?= 7
@@ -68,7 +69,11 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(MODEL)
+
+$(MODEL): model/ramp.sv model/column.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s column_ramp -o $@ $^
 
 # -- tests and simulations ---------------------------------------------------
 test:

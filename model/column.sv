@@ -15,10 +15,11 @@
 //   node_error_K, node_slope    summing-node error at the end of dump K,
 //                               and its part that follows the output
 //                               (about -1/A of the OTA, signed)
+//   release_K                   output step as dump K's switches open
 //   comparator_offset           comparator offset at trim setting 0
 //   trim_pN, trim_mN            offset added by trim setting +N or -N
-//   noise_cds, noise_reference, noise_clear, noise_share, noise_dump,
-//   noise_null, noise_comparator
+//   noise_cds, noise_reference, noise_clear, noise_share,
+//   noise_first_dump, noise_dump, noise_null, noise_comparator
 //                               rms of each event where it is frozen
 //   noise_scale, seed           0 for a noiseless model, and the seed
 
@@ -59,6 +60,7 @@ module column_model (
     real ratio       [1:STEPS];
     real dump_gain   [1:STEPS];
     real node_error  [1:STEPS];
+    real opening     [1:STEPS];
     real node_slope        = 0.0;
     real comparator_offset = 0.0;
     real trim_offset [-31:31];
@@ -66,6 +68,7 @@ module column_model (
     real noise_reference   = 0.0;
     real noise_clear       = 0.0;
     real noise_share       = 0.0;
+    real noise_first_dump  = 0.0;
     real noise_dump        = 0.0;
     real noise_null        = 0.0;
     real noise_comparator  = 0.0;
@@ -88,6 +91,7 @@ module column_model (
         else if (name == "noise_reference")     noise_reference   = value;
         else if (name == "noise_clear")         noise_clear       = value;
         else if (name == "noise_share")         noise_share       = value;
+        else if (name == "noise_first_dump")    noise_first_dump  = value;
         else if (name == "noise_dump")          noise_dump        = value;
         else if (name == "noise_null")          noise_null        = value;
         else if (name == "noise_comparator")    noise_comparator  = value;
@@ -99,6 +103,8 @@ module column_model (
             dump_gain[k] = value;
         else if ($sscanf(name, "node_error_%d", k) == 1 && k >= 1 && k <= STEPS)
             node_error[k] = value;
+        else if ($sscanf(name, "release_%d", k) == 1 && k >= 1 && k <= STEPS)
+            opening[k] = value;
         else if ($sscanf(name, "trim_p%d", k) == 1 && k >= 0 && k <= 31)
             trim_offset[k] = value;
         else if ($sscanf(name, "trim_m%d", k) == 1 && k >= 0 && k <= 31)
@@ -117,6 +123,7 @@ module column_model (
             ratio[k]      = 0.5;
             dump_gain[k]  = 1.0;
             node_error[k] = 0.0;
+            opening[k]    = 0.0;
         end
         for (int k = -31; k <= 31; k++) trim_offset[k] = 0.0;
 
@@ -238,8 +245,9 @@ module column_model (
 
             if ((enable_p2[DAD] || enable_p2[DSB]) && step >= 1) begin
                 sign      = enable_p2[DSB] ? -1.0 : 1.0;
-                frozen    = gaussian(noise_dump);
-                out       = dumped(out, step, sign, frozen);
+                if (step == 1) frozen = gaussian(noise_first_dump);
+                else           frozen = gaussian(noise_dump);
+                out       = dumped(out, step, sign, frozen) + opening[step];
                 residue_b = sign * frozen;
             end
 

@@ -1,0 +1,111 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# model.py : column model over every code, from block runs
+# ---------------------------------------------------------------------------
+# The macro converts one input with its shares and dumps read step by step,
+# on the nominal netlist and on fixed mismatch samples; the comparator
+# bench gives the offset and trim table, and the noise deck each event's
+# rms. The model then converts a ramp of 16 points a code.
+
+import concurrent.futures
+import dataclasses
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from esphal import measure, model, ngspice
+from esphal.ngspice import ROOT, Setup
+
+SAMPLE_SEEDS = [3, 19]
+NOISE_INPUT_CODE = 341
+NOISE_CONVERSIONS = 400
+
+
+def sample_setup(setup, seed):
+    folder = setup.subfolder(f"sample{seed}")
+    return dataclasses.replace(folder, header=model.mismatch_header(setup.header, seed), seed=seed)
+
+
+def comparator_values(setup):
+    body = (ROOT / "benches/comparator.sp").read_text()
+    return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator bench", body))
+
+
+def noise_sigmas(setup):
+    import noise
+    body = (ROOT / "benches/noise.sp").read_text()
+    body = body.replace(".include switches.sp", f".include {ROOT / 'benches/switches.sp'}")
+    values = ngspice.run(setup, "noise", ngspice.deck(setup, "esphal noise bench", body))
+    sigma = {event: values[f"sigma_{event}"] for event in noise.EVENTS}
+    sigma["hold"] /= values["preamp_gain"]
+    sigma["cds"] = noise.cds_rms(setup.folder / "cds_spectrum.txt")
+    return model.noise_parameters(sigma, noise.UPDATE, noise.AUXILIARY_RATIO)
+
+
+def main():
+    setup = Setup.from_signoff()
+
+    # -- block runs, three at a time ---------------------------------------------------
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
+        nominal = pool.submit(model.read_conversion, setup.subfolder("nominal"), "nominal")
+        samples = {seed: pool.submit(model.read_conversion, sample_setup(setup, seed), f"sample{seed}", False)
+                   for seed in SAMPLE_SEEDS}
+        comparator = pool.submit(comparator_values, setup.subfolder("comparator"))
+        noise = pool.submit(noise_sigmas, setup.subfolder("noise"))
+        readings, cds = nominal.result()
+        base = model.integrator_parameters(readings, cds)
+        base |= model.comparator_parameters(comparator.result())
+        noise_parameters = noise.result()
+        runs = {"nominal": (base, readings)}
+        record = {"nominal": dataclasses.asdict(readings), "cds": dataclasses.asdict(cds),
+                  "comparator": comparator.result(), "noise": noise_parameters}
+        for seed, run in samples.items():
+            sample_readings, _ = run.result()
+            record[f"sample{seed}"] = dataclasses.asdict(sample_readings)
+            runs[f"sample{seed}"] = (base | model.integrator_parameters(sample_readings), sample_readings)
+        (setup.folder / "readings.json").write_text(json.dumps(record, indent=1))
+
+    # -- every code, each run ----------------------------------------------------------
+    inputs = model.ramp()
+    worst_dnl, worst_inl = 0.0, 0.0
+    for name, (parameters, run_readings) in runs.items():
+        check = model.convert(setup.folder, parameters | {"noise_scale": 0}, [run_readings.vin], name=f"{name}_check")
+        codes = model.convert(setup.folder, parameters | {"noise_scale": 0}, inputs, name=name)
+        dnl, inl = model.linearity(inputs, codes)
+        ratio_error = max(abs(parameters[f"ratio_{k}"] / 0.5 - 1) for k in range(1, 5)) * 100
+        node_error = max(abs(parameters[f"node_error_{k}"]) for k in range(1, 11))
+        print(f"{name}_ratio_error_pct = {ratio_error:.4f}")
+        print(f"{name}_node_error_uv = {node_error * 1e6:.2f}")
+        print(f"{name}_dump_gain = {parameters['dump_gain_2']:.5f}")
+        if parameters["node_slope"] != 0:
+            print(f"{name}_ota_gain_db = {-20 * math.log10(abs(parameters['node_slope'])):.1f}")
+        print(f"{name}_block_code = {run_readings.code}")
+        print(f"{name}_model_code = {check[0]}")
+        print(f"{name}_dnl_lsb = {model.worst(dnl):.4f}")
+        print(f"{name}_inl_lsb = {model.worst(inl):.4f}")
+        worst_dnl = max(worst_dnl, model.worst(dnl))
+        worst_inl = max(worst_inl, model.worst(inl))
+
+    # -- noise at one code -------------------------------------------------------------
+    noisy = base | noise_parameters | {"seed": 7}
+    full_scale = 2 * base["dump_gain_1"] * base["ratio_1"] * base["reference"] / base["cds_gain"]
+    level = (NOISE_INPUT_CODE + 0.5) * full_scale / (measure.FULL_SCALE_CODE + 1)
+    codes = model.convert(setup.folder, noisy, [level] * NOISE_CONVERSIONS, name="noise")
+    print("note: code_noise_lsb is the model's code spread at one input, each event's rms from .noise at this corner")
+    print(f"code_noise_lsb = {float(np.std(codes)):.4f}")
+
+    print(f"cds_gain = {base['cds_gain']:.5f}")
+    print(f"cds_offset_lsb = {base['cds_offset'] / measure.LSB:.3f}")
+    print(f"reference_v = {base['reference']:.5f}")
+    print(f"dnl_lsb = {worst_dnl:.4f}")
+    print(f"inl_lsb = {worst_inl:.4f}")
+
+
+if __name__ == "__main__":
+    main()
