@@ -15,7 +15,8 @@ from esphal.logic import summary
 from esphal.measure import RecordError
 
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
-MODEL     = ROOT / "benches" / "logic" / "column_stub.sv"
+MODEL     = ROOT / "model" / "column.sv"
+PARAMS    = ROOT / "tests" / "cases" / "logic_model.params"
 
 # least checks of a complete run: the ramp alone makes about 80,000
 BENCHES = {
@@ -28,7 +29,8 @@ def run(name, source, least_checks, work):
     image = work / f"{name}.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
                     str(SEQUENCER), str(MODEL), str(source)], check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image), f"+params={PARAMS}"],
+                            capture_output=True, text=True, timeout=600)
     (work / f"{name}.log").write_text(result.stdout + result.stderr)
     for line in result.stdout.splitlines():
         if line.startswith("FAIL"):

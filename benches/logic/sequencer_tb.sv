@@ -13,7 +13,7 @@ module sequencer_tb;
     localparam real FULL_SCALE = 0.5;
     localparam real LSB        = FULL_SCALE / 1024.0;
     localparam int  RESET_CYCLES = 8;
-    localparam int  MODEL_TOLERANCE = 1;
+    localparam int  MODEL_TOLERANCE = 0;
 
     // switch groups that the checks read
     localparam int NUL = 0;
@@ -307,8 +307,8 @@ module sequencer_tb;
             wait_valids(2);
         end
 
-        // trim mode on the model at both ends of the trim range
-        trim = 6'd0;
+        // trim mode on the model at both ends of the trim range (-31, +31)
+        trim = 6'd31;
         wait_valids(3);
         #(PERIOD / 2.0);
         low_end_code = model_code;
