@@ -9,10 +9,10 @@ module sequencer_tb;
     // -----------------------------------------------------------------------
     // Conversion constants
     // -----------------------------------------------------------------------
-    localparam real PERIOD     = 125.0;
-    localparam real FULL_SCALE = 0.5;
-    localparam real LSB        = FULL_SCALE / 1024.0;
-    localparam int  RESET_CYCLES = 8;
+    localparam real PERIOD          = 125.0;
+    localparam real FULL_SCALE      = 0.5;
+    localparam real LSB             = FULL_SCALE / 1024.0;
+    localparam int  RESET_CYCLES    = 8;
     localparam int  MODEL_TOLERANCE = 0;
 
     // switch groups that the checks read
@@ -122,8 +122,7 @@ module sequencer_tb;
     // -----------------------------------------------------------------------
     // Cycle count, kept apart from the sequencer's own
     // -----------------------------------------------------------------------
-    int  cycle = 0;
-    logic strobe = 1'b0;
+    int         cycle = 0;
     logic [9:0] strobe_bits = '0;
 
     always @(posedge clk or negedge rst_n) begin
@@ -153,7 +152,6 @@ module sequencer_tb;
     logic       reset_this_cycle = 1'b0;
     int         forced_with_high = 0;
     int         forced_with_low  = 0;
-    int         sign_changes     = 0;
 
     always @(negedge rst_n) reset_this_cycle = 1'b1;
     always @(posedge clk) reset_this_cycle = !rst_n;
@@ -179,7 +177,6 @@ module sequencer_tb;
 
     always @(enable_p2[DAD] or enable_p2[DSB]) begin
         if (!clk && rst_n && !reset_this_cycle && $time > 0) begin
-            sign_changes++;
             check(1'b0, $sformatf("dump sign moved in phase 2 of cycle %0d", cycle));
         end
     end
