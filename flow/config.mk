@@ -34,7 +34,7 @@ export HOLD_SLACK_MARGIN  = 0.2
 export MAKE_TRACKS        = $(ESPHAL_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL      = $(ESPHAL_ROOT)/flow/fastroute.tcl
 
-# Decap cells placed as filler break the router, so fill with fillers only.
+# Fillers only, without the platform's decap cells.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 
 # -- figures -----------------------------------------------------------------

@@ -17,8 +17,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # -- ports -------------------------------------------------------------------
-# The comparator latch sets decision at the rising edge, and the phase
-# generator takes the enables of both phases on the rising edge's cycle.
+# Every port gets a fifth of the period against the rising edge, just after
+# which the comparator latch sets decision.
 set inputs [all_inputs -no_clocks]
 
 set_driving_cell -lib_cell sg13g2_buf_4 $inputs

@@ -8,7 +8,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 
 # -- fresh build folder ------------------------------------------------------
-# The flow's own make would keep stale stages after an RTL change.
+# Every run starts from synthesis, so no stage is kept from an earlier setup.
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
