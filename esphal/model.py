@@ -29,6 +29,10 @@ PROBES = ["v(xdut.xcol.xint.ap)", "v(xdut.xcol.xint.an)", "v(xdut.xcol.snp)", "v
 BLOCK_INPUT = 0.3
 CDS_INPUT = 0.1
 
+# A residue this far from zero is beyond any comparator offset, so the dump
+# after it must bring the output back towards zero.
+CLEAR_RESIDUE = 0.02
+
 COMPARATOR_SETTINGS = [1, 2, 8, 15, 16, 17, 31, -1, -2, -16, -31]
 
 
@@ -146,6 +150,9 @@ def integrator_parameters(readings, cds=None):
     signs = np.sign(steps)
     if np.any(signs == 0):
         raise RecordError("a dump left the output where it was")
+    clear = np.abs(strobe[:-1]) > CLEAR_RESIDUE
+    if np.any(signs[clear] != -np.sign(strobe[:-1][clear])):
+        raise RecordError("a dump moved the output away from zero: a sign slip or a garbled record")
     carried = signs * held[2:] + node[1:]
     gains = steps / carried
     if np.any(gains <= 0) or np.any(np.abs(signs * held[2:]) <= np.abs(node[1:])):
