@@ -32,11 +32,6 @@ def sample_setup(setup, seed):
     return dataclasses.replace(folder, header=model.mismatch_header(setup.header, seed), seed=seed)
 
 
-def comparator_values(setup):
-    body = (ROOT / "benches/comparator.sp").read_text()
-    return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator bench", body))
-
-
 def noise_sigmas(setup):
     import noise
     body = (ROOT / "benches/noise.sp").read_text()
@@ -56,7 +51,7 @@ def main():
         nominal = pool.submit(model.read_conversion, setup.subfolder("nominal"), "nominal")
         samples = {seed: pool.submit(model.read_conversion, sample_setup(setup, seed), f"sample{seed}", False)
                    for seed in SAMPLE_SEEDS}
-        comparator = pool.submit(comparator_values, setup.subfolder("comparator"))
+        comparator = pool.submit(model.comparator_run, setup.subfolder("comparator"))
         noise = pool.submit(noise_sigmas, setup.subfolder("noise"))
         readings, cds = nominal.result()
         base = model.integrator_parameters(readings, cds)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from esphal import measure
+from esphal import measure, model
 from esphal.conversion import Column, trim_column
 from esphal.ngspice import Setup
 
@@ -50,8 +50,9 @@ def main():
     setup = Setup.from_signoff()
 
     # -- trim at 27 C and 1.2 V on this process, end points at the corner -------------
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(3) as pool:
         trimming = pool.submit(trim_column, setup.subfolder("trim"), TRIM_TEMP, TRIM_VDD)
+        blocks = pool.submit(model.block_parameters, setup.subfolder("model"))
         gain = pool.submit(end_point_gain, setup.subfolder("ends")).result()
         found = trimming.result()
     print(f"trim_setting = {found.setting}")
@@ -71,6 +72,11 @@ def main():
     for ideal, code in sorted(zip(order, codes)):
         print(f"code_at_{ideal} = {code}")
     print(f"error_lsb = {measure.transfer_error(codes, order)}")
+
+    # -- the model on the same inputs and trim ----------------------------------------
+    inputs = [level for group in GROUPS for level in measure.centre_inputs(group, gain)]
+    modelled = model.convert(setup.folder, blocks.result(), inputs, found.setting)
+    print(f"model_error_lsb = {measure.transfer_error(modelled, codes)}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 # model.py : block runs, parameters and linearity of the column model
 # ---------------------------------------------------------------------------
 
+import concurrent.futures
 import dataclasses
 import math
 import re
@@ -101,6 +102,21 @@ def read_conversion(setup, name, cds=True, minutes=60):
         return readings, CdsReadings(CDS_INPUT, trim_held, trim_end, trim_node)
     finally:
         session.close()
+
+
+def comparator_run(setup):
+    """The comparator bench at the setup's corner: offset and trim table in mV."""
+    body = (ngspice.ROOT / "benches/comparator.sp").read_text()
+    return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator bench", body))
+
+
+def block_parameters(setup):
+    """Noiseless model parameters at the setup's corner, from its nominal block runs side by side."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        conversion = pool.submit(read_conversion, setup.subfolder("conversion"), "conversion")
+        comparator = pool.submit(comparator_run, setup.subfolder("comparator"))
+        readings, cds = conversion.result()
+        return integrator_parameters(readings, cds) | comparator_parameters(comparator.result())
 
 
 # ---------------------------------------------------------------------------
