@@ -14,10 +14,11 @@ CONFIG   := signoff/esphal.toml
 DRAWN    := signoff/integrator.toml
 SEED     ?= 7
 SEEDS    ?= 20
+CORNER   ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator signoff clean
+.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator model signoff clean
 
 all: build
 
@@ -102,6 +103,11 @@ mismatch: build
 
 comparator: build
 	signoff sim benches/extra.toml comparator
+
+# The model bench at one corner, then its DNL and INL plots into doc/.
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER) || exit 1
+	$(PYTHON) benches/model_plots.py build/signoff/model_$(CORNER)/spec/model/$(CORNER)
 
 null: build
 	$(PYTHON) benches/null_settle.py --seed $(SEED)
