@@ -2,6 +2,7 @@
 # model.py : block runs, parameters and linearity of the column model
 # ---------------------------------------------------------------------------
 
+import concurrent.futures
 import dataclasses
 import math
 import re
@@ -28,6 +29,10 @@ PROBES = ["v(xdut.xcol.xint.ap)", "v(xdut.xcol.xint.an)", "v(xdut.xcol.snp)", "v
 # carries almost nothing beside the transfer.
 BLOCK_INPUT = 0.3
 CDS_INPUT = 0.1
+
+# A residue this far from zero is beyond any comparator offset, so the dump
+# after it must bring the output back towards zero.
+CLEAR_RESIDUE = 0.02
 
 COMPARATOR_SETTINGS = [1, 2, 8, 15, 16, 17, 31, -1, -2, -16, -31]
 
@@ -99,6 +104,21 @@ def read_conversion(setup, name, cds=True, minutes=60):
         session.close()
 
 
+def comparator_run(setup):
+    """The comparator bench at the setup's corner: offset and trim table in mV."""
+    body = (ngspice.ROOT / "benches/comparator.sp").read_text()
+    return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator bench", body))
+
+
+def block_parameters(setup):
+    """Noiseless model parameters at the setup's corner, from its nominal block runs side by side."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        conversion = pool.submit(read_conversion, setup.subfolder("conversion"), "conversion")
+        comparator = pool.submit(comparator_run, setup.subfolder("comparator"))
+        readings, cds = conversion.result()
+        return integrator_parameters(readings, cds) | comparator_parameters(comparator.result())
+
+
 # ---------------------------------------------------------------------------
 # Parameters from the readings
 # ---------------------------------------------------------------------------
@@ -146,6 +166,9 @@ def integrator_parameters(readings, cds=None):
     signs = np.sign(steps)
     if np.any(signs == 0):
         raise RecordError("a dump left the output where it was")
+    clear = np.abs(strobe[:-1]) > CLEAR_RESIDUE
+    if np.any(signs[clear] != -np.sign(strobe[:-1][clear])):
+        raise RecordError("a dump moved the output away from zero: a sign slip or a garbled record")
     carried = signs * held[2:] + node[1:]
     gains = steps / carried
     if np.any(gains <= 0) or np.any(np.abs(signs * held[2:]) <= np.abs(node[1:])):
