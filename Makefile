@@ -9,16 +9,18 @@ PYTHON_EXE ?= $(PYTHON)
 CELLS    := integrator comparator reference_buffer bias phase_generator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SEQUENCER := build/rtl/sequencer.vvp
+MODEL    := build/model/column.vvp
 CONFIG   := signoff/esphal.toml
 DRAWN    := signoff/integrator.toml
 SEED     ?= 7
 SEEDS    ?= 20
 RECORD   ?= build/signoff
 RUN      ?=
+CORNER   ?= tt
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator signoff datasheet clean
+.PHONY: all setup build netlists rtl layout extract test typical trim corners crossed mismatch null comparator model logic signoff datasheet clean
 
 all: build
 
@@ -70,7 +72,17 @@ $(SEQUENCER): rtl/sequencer.sv rtl/sequencer_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
 
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(MODEL)
+
+$(MODEL): model/ramp.sv model/column.sv rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s column_ramp -o $@ $^
+
+# The testbench and the reset test in Icarus, then the sequencer through the
+# stock OpenROAD flow in build/flow.
+logic:
+	$(PYTHON) benches/logic.py
+	flow/run.sh
 
 # -- tests and simulations ---------------------------------------------------
 test:
@@ -99,6 +111,11 @@ mismatch: build
 
 comparator: build
 	signoff sim benches/extra.toml comparator
+
+# The model bench at one corner, then its DNL and INL plots into doc/.
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER) || exit 1
+	$(PYTHON) benches/model_plots.py build/signoff/model_$(CORNER)/spec/model/$(CORNER)
 
 null: build
 	$(PYTHON) benches/null_settle.py --seed $(SEED)
