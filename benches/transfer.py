@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from esphal import measure, model
 from esphal.conversion import Column, trim_column
-from esphal.ngspice import Setup
+from esphal.ngspice import Setup, SimulationError
 
 END_POINTS = [16.5, 1007.5]
 
@@ -26,9 +26,27 @@ GROUPS = [[1008, 16, 888], [136, 768, 256], [640, 384, 512]]
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
+# Conversions run at reltol 1e-3, about 1.6 times as fast as the benches'
+# 1e-4, with the same codes at tt in the tolerance study (design failures,
+# entry 25). A transient that stops on too small a timestep there is run
+# again at 1e-4.
+RELTOL = 1e-3
+STALLED = ("timestep too small", "ended before", "ended early")
 
-def end_point_gain(setup):
-    column = Column(setup, "ends")
+
+def tolerant(step, setup, *args):
+    try:
+        return step(setup, *args, reltol=RELTOL)
+    except SimulationError as error:
+        if not any(text in str(error).lower() for text in STALLED):
+            raise
+        print(f"note: {setup.folder.name} stopped at reltol {RELTOL:g} ({error}), run again at 1e-4",
+              file=sys.stderr)
+        return step(setup, *args, reltol=None)
+
+
+def end_point_gain(setup, reltol=None):
+    column = Column(setup, "ends", reltol=reltol)
     try:
         ends = [column.convert(point * measure.LSB) for point in END_POINTS]
     finally:
@@ -37,8 +55,8 @@ def end_point_gain(setup):
     return measure.end_point_gain(readings[0], readings[1], *END_POINTS)
 
 
-def convert_group(setup, name, setting, inputs):
-    column = Column(setup, name)
+def convert_group(setup, name, setting, inputs, reltol=None):
+    column = Column(setup, name, reltol=reltol)
     try:
         column.set_trim(setting)
         return [column.convert(vin).code for vin in inputs]
@@ -51,9 +69,9 @@ def main():
 
     # -- trim at 27 C and 1.2 V on this process, end points at the corner -------------
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        trimming = pool.submit(trim_column, setup.subfolder("trim"), TRIM_TEMP, TRIM_VDD)
+        trimming = pool.submit(tolerant, trim_column, setup.subfolder("trim"), TRIM_TEMP, TRIM_VDD)
         blocks = pool.submit(model.block_parameters, setup.subfolder("model"))
-        gain = pool.submit(end_point_gain, setup.subfolder("ends")).result()
+        gain = pool.submit(tolerant, end_point_gain, setup.subfolder("ends")).result()
         found = trimming.result()
     print(f"trim_setting = {found.setting}")
     print(f"trim_code = {found.code}")
@@ -63,7 +81,7 @@ def main():
 
     # -- the nine centres at the corner ---------------------------------------------
     with concurrent.futures.ThreadPoolExecutor(len(GROUPS)) as pool:
-        runs = [pool.submit(convert_group, setup.subfolder(f"centres{index}"), f"centres{index}",
+        runs = [pool.submit(tolerant, convert_group, setup.subfolder(f"centres{index}"), f"centres{index}",
                             found.setting, measure.centre_inputs(group, gain))
                 for index, group in enumerate(GROUPS)]
         codes = [code for run in runs for code in run.result()]

@@ -330,3 +330,40 @@ stack. With the fallback run for 2 ms the ota bench read 97.9 and
 97.88 dB in those two readings at ss_cold, and 90.02 to 98.57 dB over
 the five corners, with the phase margins unchanged (`signoff sim` of the
 ota bench at every corner, commit 463fd2a, after run R3).
+
+25. CI past its time, and the conversions' tolerance
+----------------------------------------------------
+
+Run R3 spent 682 CPU-minutes, 414 of them in the transfer bench, and the
+CI run that followed it failed: the ota bench's ss_cold run, slowed by the
+transfer bench on the other cores, passed its 20 minutes, where it had
+taken about 12 on an idle core. The ota bench now has 45 minutes. The
+conversions ran at reltol 1e-4, which the macro bench sets after the
+configuration's header. A study on this machine compared 1e-3 with 1e-4
+(each a rerun of the same deck, with only the tolerance changed).
+
+The following table gives what moved.
+
+========================  =========================================  ==========================
+Run                       1e-3 against 1e-4                          CPU time
+========================  =========================================  ==========================
+halving, tt, nominal      held values within 27 uV of 485 mV, node   248 s against 489 s
+                          errors within 0.1 uV, step ratio errors
+                          within 0.011 %
+halving, tt, sample 19    stopped at 1.875 us, "timestep too         not comparable
+                          small" after singular-matrix warnings at
+                          the VREFP buffer's node bp; 1e-4 ran
+transfer, tt              trim setting 6 in both, end-point gain     trim 14.5 against 26.4
+                          0.983830 against 0.983864, eight of nine   minutes, end points 7.5
+                          codes equal, 16 read 17 against 18, error  against 11.6
+                          2 LSB in both
+start-up, tt and ff_hot   1.286 and 1.285 us (1.286 at 1e-4)         6.5 against 13 minutes
+========================  =========================================  ==========================
+
+The transfer bench's conversions and the start-up bench now run at 1e-3;
+a conversion transient that stops on too small a timestep is run again
+at 1e-4. The halving bench and the model's block runs, whose figures are
+fractions of a per cent and microvolts, keep 1e-4. The one code that
+moved sits where the transistor column reads two codes high already, so
+the row's figure did not change; the transfer row carries that
+uncertainty of one code at a point near a code edge.

@@ -34,16 +34,18 @@ def cycle_start(conversion, cycle):
     return RESET_CYCLES * PERIOD - PERIOD / 2 + (CYCLES * conversion + cycle) * PERIOD
 
 
-def stimulus(trim_mode, span=None, probes=()):
+def stimulus(trim_mode, span=None, probes=(), reltol=None):
     """The shared macro bench with this run's mode, references, read points and length.
 
-    span, where given, replaces VREFP - VREFN about the same mid-point.
+    span, where given, replaces VREFP - VREFN about the same mid-point, and
+    reltol the bench's tolerance.
     """
     references = ""
     if span is not None:
         references = f" vrefp={REFERENCE_MID + span / 2:.9g} vrefn={REFERENCE_MID - span / 2:.9g}"
     return "\n".join([
         f".include {ngspice.ROOT / 'benches/macro_bench.sp'}",
+        f".options reltol={reltol:g}" if reltol else "",
         f".param mode={int(trim_mode)} first_cycle={cycle_start(0, 0):.6g}{references}",
         f".save v(code) {OUTP} {OUTN} {DECISION} {' '.join(probes)}",
         f".tran 1n {cycle_start(LONGEST, 0):.6g}",
@@ -57,9 +59,10 @@ class Column:
     it is valid and is handed out.
     """
 
-    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, span=None, probes=()):
+    def __init__(self, setup, name, trim_mode=False, temp=None, vdd=None, minutes=90, span=None, probes=(),
+                 reltol=None):
         self.vdd = setup.vdd if vdd is None else vdd
-        text = ngspice.deck(setup, name, stimulus(trim_mode, span, probes), temp, vdd)
+        text = ngspice.deck(setup, name, stimulus(trim_mode, span, probes, reltol), temp, vdd)
         self.session = Session(setup, name, text, minutes)
         self.count = 0
         self.next_mode = None
@@ -146,9 +149,9 @@ class Column:
         self.session.close()
 
 
-def trim_column(setup, temp=27, vdd=1.2, count=1):
+def trim_column(setup, temp=27, vdd=1.2, count=1, reltol=None):
     """The production trim, run on the simulated column in one steered transient."""
-    column = Column(setup, "trim", trim_mode=True, temp=temp, vdd=vdd)
+    column = Column(setup, "trim", trim_mode=True, temp=temp, vdd=vdd, reltol=reltol)
 
     def trial(setting, repeats):
         codes = []
