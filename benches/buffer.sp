@@ -21,10 +21,10 @@ xbufc  vdd   vss   ib_bc cm_in   vcm   reference_buffer
 xintd  ib_int ib_int vss vss sg13_lv_nmos w=1u   l=1u  ng=1 m=1 as=3.4e-13  ad=3.4e-13  ps=2.68u pd=2.68u
 xcmpd  ib_cmp ib_cmp vss vss sg13_lv_nmos w=3.2u l=16u ng=1 m=1 as=1.088e-12 ad=1.088e-12 ps=7.08u pd=7.08u
 
-* bus wiring
-xwp    vrefp vss cparasitic C=150f
-xwn    vrefn vss cparasitic C=150f
-xwc    vcm   vss cparasitic C=150f
+* bus wiring, 11.2 mm at the drawn 350 um pitch
+xwp    vrefp vss cparasitic C=2.4p
+xwn    vrefn vss cparasitic C=2.4p
+xwc    vcm   vss cparasitic C=2.4p
 .ends references
 
 *=======================================================================

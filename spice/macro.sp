@@ -17,10 +17,11 @@ xbufn vdd vss ib_bn vrefn_in vrefn reference_buffer
 xbufc vdd vss ib_bc vcm_in vcm reference_buffer
 
 *-- reference bus ------------------------------------------------------
-* 32 columns at 20 um pitch: about 0.7 mm of bus on each reference.
-xwp vrefp vss cparasitic C=150f
-xwn vrefn vss cparasitic C=150f
-xwc vcm vss cparasitic C=150f
+* 32 columns at the drawn integrator's 350 um pitch: 11.2 mm of bus on
+* each reference, at 0.21 fF/um.
+xwp vrefp vss cparasitic C=2.4p
+xwn vrefn vss cparasitic C=2.4p
+xwc vcm vss cparasitic C=2.4p
 
 *-- the column ---------------------------------------------------------
 xcol vdd vss vcm vrefp vrefn vpix ib_int ib_cmp clk clk_d sample_d rst_n trim_mode
