@@ -96,8 +96,8 @@ is `doc/integrator_layout.png`, written by `make extract`.
 The project needs these tools on the machine: `signoff` (the sign-off
 command, which judges every row of the specification), xschem, ngspice 45
 with its Icarus cosimulation (ivlng), Icarus Verilog, Magic, netgen,
-KLayout with its Python module, Python 3.11 and the IHP SG13G2 PDK in
-`$PDK_ROOT`. Two commands set up the project and run its
+KLayout with its Python module, Yosys, OpenROAD with its flow scripts in
+`$FLOW_HOME`, Python 3.11 and the IHP SG13G2 PDK in `$PDK_ROOT`. Two commands set up the project and run its
 main job, then its tests:
 
 ```
@@ -134,6 +134,9 @@ signed off.
 | `make mismatch SEEDS=20` | the halving and transfer benches over that many samples, and the offset bench (`benches/extra.toml`) |
 | `make null SEED=N` | five conversions after reset on one sample, with the summing-node error of every dump |
 | `make comparator` | the comparator's own bench: offset, trim table, decision time, noise |
+| `make model CORNER=tt` | the model bench at one corner (block runs, then the real-number model over every code), and the DNL and INL plots in `doc/` |
+| `make logic` | the sequencer's self-checking testbench and reset test, then its OpenROAD flow at slow and fast corners |
+| `make datasheet` | the datasheet's plots in `doc/`, from the figures that sign-off leaves in `build/signoff` |
 | `make signoff` | tests, then the whole sign-off run |
 
 ## 4. Repository
@@ -145,12 +148,14 @@ The layout follows one block per folder level.
 | `cells/` | leaf cells: xschem schematics, the sources of every cell |
 | `spice/` | the column with its sequencer, the macro with its row load, the pixel model |
 | `rtl/` | the conversion sequencer and its cosimulation wrapper |
+| `model/` | the real-number SystemVerilog model of one column and its ramp driver |
+| `flow/` | the sequencer's OpenROAD flow: script, configuration and constraints |
 | `benches/` | the sign-off benches and their scripts, and two designing configurations (crossed corners, benches outside CI) |
 | `esphal/` | measurements, the trim routine and the steered-transient driver |
 | `layout/` | the integrator's Magic script and the helpers that finish and picture its GDS |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `tests/` | unit tests, and planted faults under `tests/faults/` |
-| `doc/` | design review, design failures, corner records and the layout picture |
+| `doc/` | the datasheet and its plots, design review, design failures, corner records and the layout picture |
 
 ## 5. Run time
 
