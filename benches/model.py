@@ -11,6 +11,7 @@ import concurrent.futures
 import dataclasses
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -22,7 +23,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from esphal import measure, model, ngspice
 from esphal.ngspice import ROOT, Setup
 
+# Mismatch samples run at the typical corner alone, as sampled rows do,
+# because each costs a full macro transient.
 SAMPLE_SEEDS = [3, 19]
+SAMPLE_CORNERS = ["tt"]
 NOISE_INPUT_CODE = 341
 NOISE_CONVERSIONS = 400
 
@@ -43,35 +47,37 @@ def noise_sigmas(setup):
     return model.noise_parameters(sigma, noise.UPDATE, noise.AUXILIARY_RATIO)
 
 
-def main():
-    setup = Setup.from_signoff()
-
-    # -- block runs, three at a time ---------------------------------------------------
+def block_runs(setup):
+    """Every block run of the corner, three at a time, as a record of plain values."""
     with concurrent.futures.ThreadPoolExecutor(3) as pool:
         nominal = pool.submit(model.read_conversion, setup.subfolder("nominal"), "nominal")
+        seeds = SAMPLE_SEEDS if os.environ.get("SIGNOFF_CORNER") in SAMPLE_CORNERS else []
         samples = {seed: pool.submit(model.read_conversion, sample_setup(setup, seed), f"sample{seed}", False)
-                   for seed in SAMPLE_SEEDS}
+                   for seed in seeds}
         comparator = pool.submit(model.comparator_run, setup.subfolder("comparator"))
         noise = pool.submit(noise_sigmas, setup.subfolder("noise"))
         readings, cds = nominal.result()
-        base = model.integrator_parameters(readings, cds)
-        base |= model.comparator_parameters(comparator.result())
-        noise_parameters = noise.result()
-        runs = {"nominal": (base, readings)}
         record = {"nominal": dataclasses.asdict(readings), "cds": dataclasses.asdict(cds),
-                  "comparator": comparator.result(), "noise": noise_parameters}
+                  "comparator": comparator.result(), "noise": noise.result()}
         for seed, run in samples.items():
-            sample_readings, _ = run.result()
-            record[f"sample{seed}"] = dataclasses.asdict(sample_readings)
-            runs[f"sample{seed}"] = (base | model.integrator_parameters(sample_readings), sample_readings)
-        (setup.folder / "readings.json").write_text(json.dumps(record, indent=1))
+            record[f"sample{seed}"] = dataclasses.asdict(run.result()[0])
+    return record
+
+
+def report(folder, record):
+    """The model over every code for the nominal run and each sample, and its figures."""
+    base = model.integrator_parameters(model.Readings(**record["nominal"]), model.CdsReadings(**record["cds"]))
+    base |= model.comparator_parameters(record["comparator"])
+    runs = {"nominal": base}
+    for name in sorted(name for name in record if name.startswith("sample")):
+        runs[name] = base | model.integrator_parameters(model.Readings(**record[name]), cds_gain=base["cds_gain"])
 
     # -- every code, each run ----------------------------------------------------------
-    inputs = model.ramp()
     worst_dnl, worst_inl = 0.0, 0.0
-    for name, (parameters, run_readings) in runs.items():
-        check = model.convert(setup.folder, parameters | {"noise_scale": 0}, [run_readings.vin], name=f"{name}_check")
-        codes = model.convert(setup.folder, parameters | {"noise_scale": 0}, inputs, name=name)
+    for name, parameters in runs.items():
+        inputs = model.ramp(lsb=model.full_scale(parameters) / (measure.FULL_SCALE_CODE + 1))
+        check = model.convert(folder, parameters, [record[name]["vin"]], name=f"{name}_check")
+        codes = model.convert(folder, parameters, inputs, name=name)
         dnl, inl = model.linearity(inputs, codes)
         ratio_error = max(abs(parameters[f"ratio_{k}"] / 0.5 - 1) for k in range(1, 5)) * 100
         node_error = max(abs(parameters[f"node_error_{k}"]) for k in range(1, 11))
@@ -80,7 +86,7 @@ def main():
         print(f"{name}_dump_gain = {parameters['dump_gain_2']:.5f}")
         if parameters["node_slope"] != 0:
             print(f"{name}_ota_gain_db = {-20 * math.log10(abs(parameters['node_slope'])):.1f}")
-        print(f"{name}_block_code = {run_readings.code}")
+        print(f"{name}_block_code = {record[name]['code']}")
         print(f"{name}_model_code = {check[0]}")
         print(f"{name}_dnl_lsb = {model.worst(dnl):.4f}")
         print(f"{name}_inl_lsb = {model.worst(inl):.4f}")
@@ -88,10 +94,9 @@ def main():
         worst_inl = max(worst_inl, model.worst(inl))
 
     # -- noise at one code -------------------------------------------------------------
-    noisy = base | noise_parameters | {"seed": 7}
-    full_scale = 2 * base["dump_gain_1"] * base["ratio_1"] * base["reference"] / base["cds_gain"]
-    level = (NOISE_INPUT_CODE + 0.5) * full_scale / (measure.FULL_SCALE_CODE + 1)
-    codes = model.convert(setup.folder, noisy, [level] * NOISE_CONVERSIONS, name="noise")
+    noisy = base | record["noise"] | {"noise_scale": 1, "seed": 7}
+    level = (NOISE_INPUT_CODE + 0.5) * model.full_scale(base) / (measure.FULL_SCALE_CODE + 1)
+    codes = model.convert(folder, noisy, [level] * NOISE_CONVERSIONS, name="noise")
     print("note: code_noise_lsb is the model's code spread at one input, each event's rms from .noise at this corner")
     print(f"code_noise_lsb = {float(np.std(codes)):.4f}")
 
@@ -100,6 +105,18 @@ def main():
     print(f"reference_v = {base['reference']:.5f}")
     print(f"dnl_lsb = {worst_dnl:.4f}")
     print(f"inl_lsb = {worst_inl:.4f}")
+
+
+def main():
+    # A saved record replays the model without simulating again.
+    if len(sys.argv) == 2:
+        path = Path(sys.argv[1])
+        report(path.parent, json.loads(path.read_text()))
+        return
+    setup = Setup.from_signoff()
+    record = block_runs(setup)
+    (setup.folder / "readings.json").write_text(json.dumps(record, indent=1))
+    report(setup.folder, record)
 
 
 if __name__ == "__main__":

@@ -30,6 +30,11 @@ PROBES = ["v(xdut.xcol.xint.ap)", "v(xdut.xcol.xint.an)", "v(xdut.xcol.snp)", "v
 BLOCK_INPUT = 0.3
 CDS_INPUT = 0.1
 
+# Dumps from SETTLED on end within the dump phase, so their summing-node
+# error follows the output alone; dumps from BY_SIGN on are read by sign.
+SETTLED = 4
+BY_SIGN = 3
+
 # A residue this far from zero is beyond any comparator offset, so the dump
 # after it must bring the output back towards zero.
 CLEAR_RESIDUE = 0.02
@@ -130,15 +135,15 @@ def _finite(values, what):
     return array
 
 
-def integrator_parameters(readings, cds=None):
+def integrator_parameters(readings, cds=None, cds_gain=None):
     """Model parameters of the halving pair and the integrator from one conversion.
 
     Dump k moves the output by g_k (s_k held_k + e_k), with e_k the
     summing-node error at its end. Its sign s_k is read from the step. The
     first dump coincides with the CDS transfer, so its gain is taken as the
     least-squares gain of the others; cds, a trim-mode first dump, splits
-    the transfer into gain and offset (without it the CDS gain is taken
-    equal to the dump gain).
+    the transfer into gain and offset. Without it the CDS gain is
+    cds_gain where given, else taken equal to the dump gain.
     """
     held = _finite(readings.held, "held voltages")
     end = _finite(readings.end, "outputs at the dump ends")
@@ -155,9 +160,12 @@ def integrator_parameters(readings, cds=None):
     for k in range(1, STEPS + 1):
         parameters[f"ratio_{k}"] = held[k] / held[k - 1]
 
-    # output-following part of e, least squares over the ten dumps
-    spread = end - end.mean()
-    slope = float(np.dot(spread, node - node.mean()) / np.dot(spread, spread)) if np.dot(spread, spread) > 0 else 0.0
+    # output-following part of e, over the dumps that settle fully
+    late = slice(SETTLED - 1, STEPS)
+    spread = end[late] - end[late].mean()
+    if not np.dot(spread, spread) > 0:
+        raise RecordError("the output did not move over the late dumps, so the OTA gain is not seen")
+    slope = float(np.dot(spread, node[late] - node[late].mean()) / np.dot(spread, spread))
     errors = node - slope * end
     parameters["node_slope"] = slope
 
@@ -177,11 +185,20 @@ def integrator_parameters(readings, cds=None):
     if not 0.5 < gain < 2:
         raise RecordError(f"dump gain {gain:.4f} is not a capacitor ratio")
 
+    # The dump switches opening move the output once more. The first two
+    # dumps keep their own step; the later ones take the mean step of
+    # their sign, because the switch sets of the two signs differ. The
+    # last dump's step is not read, since the null follows it.
+    opening = strobe - end
+    sign_of = np.concatenate([[-1.0], signs])
     for k in range(1, STEPS + 1):
         parameters[f"dump_gain_{k}"] = gain if k == 1 else float(gains[k - 2])
         parameters[f"node_error_{k}"] = float(errors[k - 1])
-        # switches opening after dump k; dump 10 takes the mean of the others
-        parameters[f"release_{k}"] = float(strobe[k - 1] - end[k - 1]) if k < STEPS else float(np.mean(strobe[1:-1] - end[1:-1]))
+        parameters[f"release_{k}"] = float(opening[k - 1]) if k < BY_SIGN else 0.0
+    later = np.arange(BY_SIGN - 1, STEPS - 1)
+    for name, sign in (("release_add", 1.0), ("release_subtract", -1.0)):
+        chosen = later[sign_of[later] == sign]
+        parameters[name] = float(np.mean(opening[chosen] if chosen.size else opening[later]))
 
     # transfer of the first dump's conversion, solved back from its end
     def transfer(level, held_first, node_first):
@@ -190,7 +207,7 @@ def integrator_parameters(readings, cds=None):
 
     first = transfer(end[0], held[1], node[0])
     if cds is None:
-        cds_gain = gain
+        cds_gain = gain if cds_gain is None else cds_gain
     else:
         cds_held = _finite(cds.held, "trim-mode held voltages")
         second = transfer(float(_finite([cds.end], "trim-mode output")[0]), cds_held[1],
@@ -317,7 +334,18 @@ def convert(folder, parameters, inputs, setting=0, name="model", minutes=20):
 # Linearity
 # ---------------------------------------------------------------------------
 
-def ramp(per_code=16, margin=3, lsb=LSB):
+def full_scale(parameters):
+    """Input span of the model's 1024 codes: twice the first dump, referred back through the CDS gain."""
+    try:
+        span = 2 * parameters["dump_gain_1"] * parameters["ratio_1"] * parameters["reference"] / parameters["cds_gain"]
+    except (KeyError, ZeroDivisionError) as missing:
+        raise RecordError(f"no full scale without {missing}") from None
+    if not span > 0:
+        raise RecordError(f"full scale {span:.4g} V is not positive")
+    return span
+
+
+def ramp(per_code=16, margin=40, lsb=LSB):
     """A fine ramp over every code, from margin codes below zero to margin above full scale."""
     count = (FULL_SCALE_CODE + 1 + 2 * margin) * per_code
     return [((index + 0.5) / per_code - margin) * lsb for index in range(count)]

@@ -16,6 +16,8 @@
 //                               and its part that follows the output
 //                               (about -1/A of the OTA, signed)
 //   release_K                   output step as dump K's switches open
+//   release_add, release_subtract
+//                               the same, added for every dump of that sign
 //   comparator_offset           comparator offset at trim setting 0
 //   trim_pN, trim_mN            offset added by trim setting +N or -N
 //   noise_cds, noise_reference, noise_clear, noise_share,
@@ -61,6 +63,8 @@ module column_model (
     real dump_gain   [1:STEPS];
     real node_error  [1:STEPS];
     real opening     [1:STEPS];
+    real release_add       = 0.0;
+    real release_subtract  = 0.0;
     real node_slope        = 0.0;
     real comparator_offset = 0.0;
     real trim_offset [-31:31];
@@ -86,6 +90,8 @@ module column_model (
         else if (name == "reference")           reference         = value;
         else if (name == "trim_reference")      trim_reference    = value;
         else if (name == "node_slope")          node_slope        = value;
+        else if (name == "release_add")         release_add       = value;
+        else if (name == "release_subtract")    release_subtract  = value;
         else if (name == "comparator_offset")   comparator_offset = value;
         else if (name == "noise_cds")           noise_cds         = value;
         else if (name == "noise_reference")     noise_reference   = value;
@@ -247,7 +253,8 @@ module column_model (
                 sign      = enable_p2[DSB] ? -1.0 : 1.0;
                 if (step == 1) frozen = gaussian(noise_first_dump);
                 else           frozen = gaussian(noise_dump);
-                out       = dumped(out, step, sign, frozen) + opening[step];
+                out       = dumped(out, step, sign, frozen) + opening[step]
+                            + (sign > 0.0 ? release_add : release_subtract);
                 residue_b = sign * frozen;
             end
 

@@ -74,7 +74,7 @@ def test_bad_ramps_fail():
     with pytest.raises(RecordError):
         model.linearity(inputs[::-1], codes)
     with pytest.raises(RecordError):
-        model.linearity(inputs[PER_CODE * 10:], codes[PER_CODE * 10:])
+        model.linearity(inputs[PER_CODE * 50:], codes[PER_CODE * 50:])
     garbled = codes.copy()
     garbled[5] = 1024
     with pytest.raises(RecordError):
@@ -96,7 +96,7 @@ CDS_GAIN = 0.99
 CDS_OFFSET = 1e-3
 
 
-def conversion(vin, reference=0.5, trim_mode=False):
+def conversion(vin, reference=0.5, add_opening=OPENING):
     """A record of the model's equations with known parameters."""
     held = [reference * RATIO ** k for k in range(11)]
     out = CDS_GAIN * vin + CDS_OFFSET
@@ -108,7 +108,7 @@ def conversion(vin, reference=0.5, trim_mode=False):
         out = (out + GAIN * (sign * held[k] + ERROR)) / (1 - GAIN * SLOPE)
         end.append(out)
         node.append(ERROR + SLOPE * out)
-        out += OPENING
+        out += add_opening if sign > 0 and k >= 3 else OPENING
         strobe.append(out)
     return held, end, node, strobe
 
@@ -129,15 +129,26 @@ def test_parameters_come_back_from_a_known_record():
     assert parameters["node_slope"] == pytest.approx(SLOPE, rel=1e-3)
     assert parameters["node_error_7"] == pytest.approx(ERROR, rel=1e-3)
     assert parameters["release_2"] == pytest.approx(OPENING, rel=1e-6)
+    assert parameters["release_add"] == pytest.approx(OPENING, rel=1e-6)
+    assert parameters["release_subtract"] == pytest.approx(OPENING, rel=1e-6)
     assert parameters["cds_gain"] == pytest.approx(CDS_GAIN, rel=1e-6)
     assert parameters["cds_offset"] == pytest.approx(CDS_OFFSET, rel=1e-4)
     assert parameters["trim_reference"] == pytest.approx(0.002)
+
+
+def test_opening_steps_are_read_by_dump_sign():
+    held, end, node, strobe = conversion(0.3, add_opening=-5 * OPENING)
+    parameters = model.integrator_parameters(model.Readings(0.3, held, end, node, strobe))
+    assert parameters["release_add"] == pytest.approx(-5 * OPENING, rel=1e-6)
+    assert parameters["release_subtract"] == pytest.approx(OPENING, rel=1e-6)
+    assert parameters["release_5"] == 0
 
 
 def test_cds_gain_is_the_dump_gain_without_a_trim_conversion():
     readings, _ = records()
     parameters = model.integrator_parameters(readings)
     assert parameters["cds_gain"] == pytest.approx(GAIN, rel=1e-6)
+    assert model.integrator_parameters(readings, cds_gain=0.97)["cds_gain"] == 0.97
 
 
 def test_bad_conversion_records_fail():
@@ -161,7 +172,7 @@ def test_bad_conversion_records_fail():
     same = model.CdsReadings(readings.vin, cds.held, cds.end, cds.node)
     with pytest.raises(RecordError):
         model.integrator_parameters(readings, same)
-    assert model.integrator_parameters(flipped)["release_3"] == pytest.approx(-OPENING, rel=1e-6)
+    assert model.integrator_parameters(flipped)["release_2"] == pytest.approx(-OPENING, rel=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -269,3 +280,11 @@ def test_model_trim_moves_the_threshold(tmp_path):
 def test_model_rejects_a_garbled_parameter_file(tmp_path):
     with pytest.raises(RecordError):
         model.convert(tmp_path, {"ratio_x": 0.5}, [0.1])
+
+
+def test_full_scale_is_twice_the_first_dump_through_the_cds():
+    parameters = {"dump_gain_1": 1.04, "ratio_1": 0.5, "reference": 0.5, "cds_gain": 0.99}
+    assert model.full_scale(parameters) == pytest.approx(2 * 1.04 * 0.25 / 0.99)
+    del parameters["ratio_1"]
+    with pytest.raises(RecordError):
+        model.full_scale(parameters)
