@@ -39,6 +39,7 @@ BY_SIGN = 3
 # after it must bring the output back towards zero.
 CLEAR_RESIDUE = 0.02
 
+TABLE_END = "*-- decision time and current"
 COMPARATOR_SETTINGS = [1, 2, 8, 15, 16, 17, 31, -1, -2, -16, -31]
 
 
@@ -110,9 +111,17 @@ def read_conversion(setup, name, cds=True, minutes=60):
 
 
 def comparator_run(setup):
-    """The comparator bench at the setup's corner: offset and trim table in mV."""
+    """The comparator bench's offset and trim table at the setup's corner, in mV.
+
+    The bench is cut after its trim table: its decision-time runs are not
+    needed here, and at ss_hot they stopped in "timestep too small" at node
+    iref after the table had been printed.
+    """
     body = (ngspice.ROOT / "benches/comparator.sp").read_text()
-    return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator bench", body))
+    if TABLE_END not in body:
+        raise RecordError(f"the comparator bench has no section '{TABLE_END}' to stop at")
+    body = body[:body.index(TABLE_END)] + ".endc\n"
+    return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator offset and trim", body))
 
 
 def block_parameters(setup):
