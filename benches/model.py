@@ -2,10 +2,6 @@
 # ---------------------------------------------------------------------------
 # model.py : column model over every code, from block runs
 # ---------------------------------------------------------------------------
-# The macro converts one input with its shares and dumps read step by step,
-# on the nominal netlist and on fixed mismatch samples; the comparator
-# bench gives the offset and trim table, and the noise deck each event's
-# rms. The model then converts a ramp of 16 points a code.
 
 import concurrent.futures
 import dataclasses
