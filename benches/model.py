@@ -16,6 +16,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import noise as noise_bench
 from esphal import measure, model, ngspice
 from esphal.ngspice import ROOT, Setup
 
@@ -33,14 +34,13 @@ def sample_setup(setup, seed):
 
 
 def noise_sigmas(setup):
-    import noise
     body = (ROOT / "benches/noise.sp").read_text()
     body = body.replace(".include switches.sp", f".include {ROOT / 'benches/switches.sp'}")
     values = ngspice.run(setup, "noise", ngspice.deck(setup, "esphal noise bench", body))
-    sigma = {event: values[f"sigma_{event}"] for event in noise.EVENTS}
+    sigma = {event: values[f"sigma_{event}"] for event in noise_bench.EVENTS}
     sigma["hold"] /= values["preamp_gain"]
-    sigma["cds"] = noise.cds_rms(setup.folder / "cds_spectrum.txt")
-    return model.noise_parameters(sigma, noise.UPDATE, noise.AUXILIARY_RATIO)
+    sigma["cds"] = noise_bench.cds_rms(setup.folder / "cds_spectrum.txt")
+    return model.noise_parameters(sigma, noise_bench.UPDATE, noise_bench.AUXILIARY_RATIO)
 
 
 def block_runs(setup):
