@@ -21,7 +21,8 @@ from esphal import measure, model, ngspice
 from esphal.ngspice import ROOT, Setup
 
 # Mismatch samples run at the typical corner alone, as sampled rows do,
-# because each costs a full macro transient.
+# because each costs a full macro transient. The comparator's offset moves
+# every transition alike, so it is left out of DNL and INL and not run.
 SAMPLE_SEEDS = [3, 19]
 SAMPLE_CORNERS = ["tt"]
 NOISE_INPUT_CODE = 341
@@ -50,11 +51,10 @@ def block_runs(setup):
         seeds = SAMPLE_SEEDS if os.environ.get("SIGNOFF_CORNER") in SAMPLE_CORNERS else []
         samples = {seed: pool.submit(model.read_conversion, sample_setup(setup, seed), f"sample{seed}", False)
                    for seed in seeds}
-        comparator = pool.submit(model.comparator_run, setup.subfolder("comparator"))
         noise = pool.submit(noise_sigmas, setup.subfolder("noise"))
         readings, cds = nominal.result()
         record = {"nominal": dataclasses.asdict(readings), "cds": dataclasses.asdict(cds),
-                  "comparator": comparator.result(), "noise": noise.result()}
+                  "noise": noise.result()}
         for seed, run in samples.items():
             record[f"sample{seed}"] = dataclasses.asdict(run.result()[0])
     return record
@@ -63,7 +63,8 @@ def block_runs(setup):
 def report(folder, record):
     """The model over every code for the nominal run and each sample, and its figures."""
     base = model.integrator_parameters(model.Readings(**record["nominal"]), model.CdsReadings(**record["cds"]))
-    base |= model.comparator_parameters(record["comparator"])
+    if "comparator" in record:
+        base |= model.comparator_parameters(record["comparator"])
     runs = {"nominal": base}
     for name in sorted(name for name in record if name.startswith("sample")):
         runs[name] = base | model.integrator_parameters(model.Readings(**record[name]), cds_gain=base["cds_gain"])
