@@ -40,6 +40,7 @@ BY_SIGN = 3
 CLEAR_RESIDUE = 0.02
 
 TABLE_END = "*-- decision time and current"
+BISECTION_STEP = "tran 1n 31n"
 COMPARATOR_SETTINGS = [1, 2, 8, 15, 16, 17, 31, -1, -2, -16, -31]
 
 
@@ -113,14 +114,15 @@ def read_conversion(setup, name, cds=True, minutes=60):
 def comparator_run(setup):
     """The comparator bench's offset and trim table at the setup's corner, in mV.
 
-    The bench is cut after its trim table: its decision-time runs are not
-    needed here, and at ss_hot they stopped in "timestep too small" at node
-    iref after the table had been printed.
+    The bench is cut after its trim table, because its decision-time runs
+    are not needed here. Each bisection step runs with a 0.1 ns largest
+    time step: at ss_hot one of them stopped in "timestep too small" at
+    node iref on the strobe edge, which left that step's decision stale.
     """
     body = (ngspice.ROOT / "benches/comparator.sp").read_text()
-    if TABLE_END not in body:
-        raise RecordError(f"the comparator bench has no section '{TABLE_END}' to stop at")
-    body = body[:body.index(TABLE_END)] + ".endc\n"
+    if TABLE_END not in body or BISECTION_STEP not in body:
+        raise RecordError("the comparator bench no longer has the trim table and bisection step read here")
+    body = body[:body.index(TABLE_END)].replace(BISECTION_STEP, BISECTION_STEP + " 0 0.1n") + ".endc\n"
     return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator offset and trim", body))
 
 
