@@ -288,3 +288,10 @@ def test_full_scale_is_twice_the_first_dump_through_the_cds():
     del parameters["ratio_1"]
     with pytest.raises(RecordError):
         model.full_scale(parameters)
+
+
+@needs_model
+def test_model_first_opening_step_shifts_every_code(tmp_path):
+    inputs = [(code + 0.5) * LSB for code in (100, 700)]
+    assert model.convert(tmp_path, {"release_1": 2 * LSB}, inputs) == [102, 702]
+    assert model.convert(tmp_path, {"release_1": -2 * LSB}, inputs) == [98, 698]
