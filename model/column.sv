@@ -14,7 +14,7 @@
 //                               K's output step per volt on B (K = 1 to 10)
 //   node_error_K, node_slope    summing-node error at the end of dump K,
 //                               and its part that follows the output
-//                               (about -1/A of the OTA, signed)
+//                               (1/A of the OTA, with its sign)
 //   release_K                   output step as dump K's switches open
 //   release_add, release_subtract
 //                               the same, added for every dump of that sign
@@ -167,9 +167,9 @@ module column_model (
     // -----------------------------------------------------------------------
     // Charge state
     // -----------------------------------------------------------------------
-    // held_a and held_b are the differential voltages on A and on B, out the
-    // integrator output. residue_b is what B keeps of a dump's frozen noise,
-    // and null_error the null's noise, frozen for one conversion.
+    // held_a and held_b are the differential voltages on A and on B.
+    // residue_b is what B keeps of a dump's frozen noise, and null_error the
+    // null's noise, frozen for one conversion.
     real held_a;
     real held_b;
     real residue_b;
