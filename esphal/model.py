@@ -356,7 +356,7 @@ def full_scale(parameters):
     return span
 
 
-def ramp(per_code=16, margin=40, lsb=LSB):
+def ramp(per_code=16, margin=160, lsb=LSB):
     """A fine ramp over every code, from margin codes below zero to margin above full scale."""
     count = (FULL_SCALE_CODE + 1 + 2 * margin) * per_code
     return [((index + 0.5) / per_code - margin) * lsb for index in range(count)]

@@ -74,7 +74,7 @@ def test_bad_ramps_fail():
     with pytest.raises(RecordError):
         model.linearity(inputs[::-1], codes)
     with pytest.raises(RecordError):
-        model.linearity(inputs[PER_CODE * 50:], codes[PER_CODE * 50:])
+        model.linearity(inputs[PER_CODE * 200:], codes[PER_CODE * 200:])
     garbled = codes.copy()
     garbled[5] = 1024
     with pytest.raises(RecordError):
