@@ -92,8 +92,14 @@ def main():
     print(f"error_lsb = {measure.transfer_error(codes, order)}")
 
     # -- the model on the same inputs and trim ----------------------------------------
+    # A failed block run leaves model_agreement without a figure, which
+    # signoff counts as failed, and keeps the transistor rows' figures.
     inputs = [level for group in GROUPS for level in measure.centre_inputs(group, gain)]
-    modelled = model.convert(setup.folder, blocks.result(), inputs, found.setting)
+    try:
+        modelled = model.convert(setup.folder, blocks.result(), inputs, found.setting)
+    except (SimulationError, measure.RecordError, OSError) as error:
+        print(f"note: no model figure: {error}", file=sys.stderr)
+        return
     print(f"model_error_lsb = {measure.transfer_error(modelled, codes)}")
 
 
