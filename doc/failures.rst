@@ -367,3 +367,33 @@ fractions of a per cent and microvolts, keep 1e-4. The one code that
 moved sits where the transistor column reads two codes high already, so
 the row's figure did not change; the transfer row carries that
 uncertainty of one code at a point near a code edge.
+
+26. DNL and INL from the model, and the share switch's charge
+-------------------------------------------------------------
+
+The model (block parameters from one steered conversion of the schematic
+column at each corner, and from mismatch samples 3 and 19 at tt) reads a
+DNL of 1.0 LSB at every corner, a missing code at 512, and 1.93 LSB on
+sample 3. A keeps 0.18 % (ff_hot) to 0.48 % (ss_cold) more than half at
+every share, which the model carries into the MSB transition; at tt the
+0.27 % matches about 8 fF more on A's top plate than on B's. INL reads
+2.65 LSB at ss_cold, where the OTA gain fitted from the dumps is 61.6 dB
+and the CDS gain 0.846 (the slow-corner settling of the transfer row), and
+2.69 LSB on sample 3, whose fitted OTA gain is 67.8 dB and whose dump
+switches move the output by about -130 uV on each adding dump when they
+open. The halving bench reads its summing-node error 1 ns before the dump
+phase ends, so it does not see that step.
+
+The share switch was then run at half its width (3u/6u) in the nominal
+halving bench at tt, on a copy: the ratio error fell from 0.2665 to
+0.189 %, and every step's error fell by 0.06 to 0.09 %. About 0.16 % of
+the error therefore scales with the share switch's width, as its
+channel charge does, and about 0.11 % does not. With the bottom-plate
+switches opened first the channel charge should stay off A's charge, but
+a floating bottom plate still passes the fraction Cb/(Ct + Cb) of what
+the top plate takes, where Cb and Ct are the bottom's and the top's
+parasitics to ground. The switch cannot shrink further, because it must
+settle the share within 4e-4 at ss_cold. Half-size dummies driven in
+antiphase on both sides of the share switch, or bottom plates with less
+parasitic than their tops, are the next attempt on the halving row; this
+run is the fourth record on it, the first on DNL and INL.

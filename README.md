@@ -85,9 +85,14 @@ The capacitors are unit `cap_cmim` cells in common-centroid arrays with a
 ring of dummies, the two half circuits mirror each other about a central
 wiring spine, and the OTA's input pair and sinks are split four ways in
 common centroid across it. A's top plate carries a short Metal5 strip
-that trims its wiring to B's. The column is drawn 350 um wide, not at the
-20 um pitch that the reference bus and the row load assume. The picture
-is `doc/integrator_layout.png`, written by `make extract`.
+that trims its wiring to B's. The column is drawn 350.2 um wide rather
+than at a pixel pitch, because the capacitor arrays and the central
+wiring spine set its width. The reference bus of the macro and of the
+buffer bench follows the drawn pitch: 32 columns make 11.2 mm of bus, or
+2.4 pF on each reference at 0.21 fF/um, where 150 fF stood for a 20 um
+pitch. The buffer's worst phase margin rose from 45.72 to 46.53 deg with
+it (`signoff sim` of the buffer bench at every corner, schematic). The
+picture is `doc/integrator_layout.png`, written by `make extract`.
 
 ![Integrator layout](doc/integrator_layout.png)
 
