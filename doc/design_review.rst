@@ -9,8 +9,7 @@ Design review
 The plan was reviewed before design work by passes that had no part in it,
 and again after its fixes. The table below keeps each finding, in this
 project's words, with its severity, the fix taken and the test or run that
-covers it. A run named as pending is not built yet and stands in the pending
-list of the sign-off configuration.
+covers it.
 
 1. Findings on the plan
 -----------------------
@@ -57,19 +56,20 @@ The first nineteen findings came from the review passes on the plan.
      - CF stays in the loop, the held output is strobed in phase 1, the SR
        latch holds through phase 2, and the code is registered on the
        falling edge.
-     - transfer bench; the logic bench (pending)
+     - transfer bench; the logic bench (sign held through every phase 2,
+       first dump forced to subtract)
    * - R5
      - Storing the OTA offset at every bit cycle freezes OTA noise into CF
        at each opening.
      - blocks the noise row
      - One null per conversion through an auxiliary pair on CAZ, CF closed
        through the bit cycles, CSR and CSS off the nodes after cycle 2.
-     - noise bench (pending); transfer bench
+     - noise bench; transfer bench
    * - R6
      - The noise budget left out the OTA noise frozen on B at each dump.
      - blocks the noise row
      - Table 4 redone with a dump factor of 1.3.
-     - noise bench (pending)
+     - noise bench
    * - R7
      - A one-sided trim and an 18 % drift of I/gm give 1.8 to 2.1 LSB of
        residual offset.
@@ -135,7 +135,7 @@ The first nineteen findings came from the review passes on the plan.
      - blocks the noise row
      - CAZ takes 1/16 of each new null (Cu of CAZ/15 shared in cycle 0,
        phase 2), with full updates during reset.
-     - noise bench (pending)
+     - noise bench
    * - R17
      - At 2.5 sigma the residual offset budget was 1.52 LSB.
      - risks the residual offset row
@@ -176,10 +176,10 @@ were entered as below.
        from benches without mismatch, where the nulled summing-node error
        is near zero.
      - risks DNL on silicon
-     - The model, when built, takes each seed's halving ratios, summing
-       node error and dump charge from the seeded halving bench and prints
-       the worst DNL and INL.
-     - model (pending); halving bench prints the summing-node error
+     - The model takes each sample's halving ratios, summing-node error
+       and dump charge from a steered conversion of that sample (3 and 19
+       at tt) and prints the worst DNL and INL.
+     - model bench; halving bench prints the summing-node error
    * - S2
      - With CSR and CSS starting discharged in cycle 0, 32 columns push
        38 pC into VCM, which settles only 2.3 time constants before VRST is
@@ -199,10 +199,10 @@ were entered as below.
      - The noise sum weighs events by code-average factors; near code 341
        the dump signs alternate and the noise reaches 1.09 LSB.
      - risks the noise row
-     - The noise bench, when built, weighs each event by the dump-sign
+     - The noise bench weighs each event by the dump-sign
        sequence of each code, adds the release of CSR and CSS, and prints
        the worst code.
-     - noise bench (pending)
+     - noise bench
 
 3. Findings on the first transistor cut
 ---------------------------------------
