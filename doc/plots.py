@@ -3,9 +3,9 @@
 # plots.py : the datasheet's plots from a sign-off record
 # ---------------------------------------------------------------------------
 # Figures come from the record that signoff leaves, never from a simulation
-# of this script: values.csv for every row, and the lines that each bench
-# printed in its own run folder for what a row does not carry (the nine
-# codes, the noise events).
+# of this script: values.csv for every row, and what each bench left in its
+# own run folder for what a row does not carry (the nine codes, the noise
+# events, the model's ramp).
 
 import argparse
 import csv
@@ -21,20 +21,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from esphal import model  # noqa: E402
 from esphal.measure import RecordError  # noqa: E402
 
 CONFIGURATION = "esphal"
 COLUMNS       = ["row", "where", "value", "unit", "netlist"]
-NETLISTS      = ("schematic", "layout", "model")
+NETLISTS      = ("schematic", "layout", "model", "configured")
 CENTRES       = [16, 136, 256, 384, 512, 640, 768, 888, 1008]
 EVENTS        = ["cds", "a_charge", "b_clear", "share", "csr", "css",
                  "cf_reset", "dump1", "dump", "hold", "null"]
 LOGS          = ("command.log", "post.log")
 
-# The model bench leaves one table per corner beside its log, with a header
-# line "code,dnl_lsb,inl_lsb" and one line for every code.
-MODEL_FILE    = "linearity.csv"
-MODEL_COLUMNS = ["code", "dnl_lsb", "inl_lsb"]
+# The model bench leaves NAME.inputs (volts) and NAME.codes for the ramp of
+# each of its runs, the nominal blocks and at tt the mismatch samples.
+MODEL_RUN     = re.compile(r"^(nominal|sample[0-9]+)\.codes$")
+# Rows are printed to four decimals
+MODEL_MATCH   = 5e-4
 
 TRANSFER_LIMITS = (0.75, 2.0)
 NOISE_LIMITS    = (1.0, 0.8)
@@ -169,35 +171,50 @@ def event_noise(printed, where="?"):
     return [printed[f"{event}_uv"] for event in EVENTS]
 
 
-def read_linearity(path):
-    """Codes, DNL and INL in LSB from the model's table for one corner."""
-    path = Path(path)
-    try:
-        lines = list(csv.reader(path.read_text().splitlines()))
-    except OSError as error:
-        raise RecordError(f"{path}: {error.strerror or error}") from None
-    if not lines or [field.strip() for field in lines[0]] != MODEL_COLUMNS:
-        raise RecordError(f"{path}: header is not {','.join(MODEL_COLUMNS)}")
-
-    codes, dnl, inl = [], [], []
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
+def read_model_run(folder, name):
+    """DNL of codes 1 to 1022 and INL of transitions 1 to 1023, in LSB, from one model ramp."""
+    folder = Path(folder)
+    values = {}
+    for kind, convert in (("inputs", float), ("codes", int)):
+        path = folder / f"{name}.{kind}"
         try:
-            if len(fields) != 3:
-                raise ValueError
-            code, dnl_value, inl_value = int(fields[0]), float(fields[1]), float(fields[2])
-            if not (math.isfinite(dnl_value) and math.isfinite(inl_value)):
-                raise ValueError
+            text = path.read_text()
+        except OSError as error:
+            raise RecordError(f"{path}: {error.strerror or error}") from None
+        try:
+            values[kind] = [convert(field) for field in text.split()]
         except ValueError:
-            raise RecordError(f"{path}, line {number}: not a code, a DNL and an INL") from None
-        codes.append(code)
-        dnl.append(dnl_value)
-        inl.append(inl_value)
+            raise RecordError(f"{path}: not a list of {kind}") from None
+    try:
+        return model.linearity(values["inputs"], values["codes"])
+    except RecordError as error:
+        raise RecordError(f"{folder}, {name}: {error}") from None
 
-    if len(codes) < 2 or codes != sorted(set(codes)):
-        raise RecordError(f"{path}: codes are too few, repeated or out of order")
-    return codes, dnl, inl
+
+def model_runs(folder):
+    """Names of the model's ramp runs in one corner's folder, nominal first."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RecordError(f"{folder}: no model run folder")
+    names = [match[1] for path in folder.iterdir() if (match := MODEL_RUN.match(path.name))]
+    if "nominal" not in names:
+        raise RecordError(f"{folder}: no nominal model run")
+    return sorted(names, key=lambda name: (name != "nominal", len(name), name))
+
+
+def worst_model_run(spec, rows, row):
+    """Corner, run name and DNL or INL array of the run behind a model row's worst figure."""
+    corners = figures(rows, row)
+    if not corners:
+        raise RecordError(f"values.csv has no {row} row")
+    where, value = worst(corners)
+    folder = run_folder(spec, "model", where)
+    index = {"dnl": 0, "inl": 1}[row]
+    runs = {name: read_model_run(folder, name)[index] for name in model_runs(folder)}
+    name, worst_value = worst({name: model.worst(values) for name, values in runs.items()})
+    if abs(worst_value - value) > MODEL_MATCH:
+        raise RecordError(f"{row} at {where}: the model runs give {worst_value:.4f} LSB, the row {value} LSB")
+    return where, name, runs[name]
 
 
 # ---------------------------------------------------------------------------
@@ -287,23 +304,22 @@ def plot_noise(spec, rows, path, run=""):
 
 
 def plot_linearity(spec, rows, path, run=""):
-    corners = figures(rows, "dnl")
-    netlist = netlist_of(rows, "dnl")
-    tables = {where: read_linearity(run_folder(spec, "model", where) / MODEL_FILE) for where in corners}
+    pictures = {row: worst_model_run(spec, rows, row) for row in ("dnl", "inl")}
 
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 3.6), sharex=True)
-    for where, (codes, dnl, inl) in tables.items():
-        top.plot(codes, dnl, linewidth=0.6, color=colour(where), label=where)
-        bottom.plot(codes, inl, linewidth=0.6, color=colour(where))
-    for axis, limits in ((top, (DNL_LIMIT,)), (bottom, INL_LIMITS)):
+    figure, axes = plt.subplots(2, 1, figsize=(SIZE[0], 4.2))
+    for axis, row, limits in ((axes[0], "dnl", (DNL_LIMIT,)), (axes[1], "inl", INL_LIMITS)):
+        where, name, values = pictures[row]
+        axis.plot(range(1, 1 + len(values)), values, linewidth=0.6, color=colour(where))
         for limit, style in zip(limits, ("--", ":")):
             axis.axhline(limit, color="black", linestyle=style, linewidth=0.8)
             axis.axhline(-limit, color="black", linestyle=style, linewidth=0.8)
-    top.set_ylabel("DNL (LSB)")
-    bottom.set_ylabel("INL (LSB)")
-    bottom.set_xlabel("code")
-    top.set_title(title("DNL and end-point INL over every code", netlist, run), fontsize=9)
-    top.legend(fontsize=7, frameon=False, ncol=5)
+        axis.set_xlim(0, 1023)
+        axis.set_ylabel(f"{row.upper()} (LSB)")
+        blocks = re.sub(r"^sample", "mismatch sample ", name).replace("nominal", "nominal blocks")
+        text = f"{row.upper()} at the worst corner, {label(where)}, {blocks}: {model.worst(values):.2f} LSB"
+        axis.set_title(title(text, "model", run), fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[1].set_xlabel("code")
     save(figure, path)
 
 
@@ -324,12 +340,7 @@ def main(argv=None):
 
     plot_transfer(spec, rows, out / "transfer.png", args.run)
     plot_noise(spec, rows, out / "noise.png", args.run)
-
-    # The model is the one part that may be missing from a complete record.
-    if all(figures(rows, row) for row in ("dnl", "inl")):
-        plot_linearity(spec, rows, out / "linearity.png", args.run)
-    else:
-        print("note: no dnl and inl rows in values.csv, the model is not built yet; linearity.png not made")
+    plot_linearity(spec, rows, out / "linearity.png", args.run)
 
     print("note: values.csv holds the total power only, so there is no power plot")
 

@@ -39,12 +39,14 @@ def write_values(folder, text):
 
 def test_known_values():
     rows = plots.read_values(VALUES)
-    assert len(rows) == 8
+    assert len(rows) == 16
     assert plots.figures(rows, "transfer_error") == {"tt": 2.0, "ss_cold": 47.0}
     assert plots.figures(rows, "noise") == {"tt temp=80": 1.5076, "ff_hot temp=80": 1.7256}
     assert plots.figures(rows, "power") == {"tt": pytest.approx(0.919019, abs=1e-9)}
-    assert plots.figures(rows, "dnl") == {}
+    assert plots.figures(rows, "inl") == {"tt": 1.0, "ss_cold": 1.5}
+    assert plots.figures(rows, "flow_hold_slack") == {}
     assert plots.netlist_of(rows, "noise") == "schematic"
+    assert plots.netlist_of(rows, "logic_bench") == "configured"
 
 
 @pytest.mark.parametrize("text", [
@@ -144,32 +146,97 @@ def test_missing_noise_event_fails():
 
 
 # ---------------------------------------------------------------------------
-# Model table
+# Model ramps
 # ---------------------------------------------------------------------------
+# The case ramps take two points a code. At tt the nominal run widens code
+# 511 to three points and narrows 512 to one, and sample 3 widens 511 to
+# four and leaves 512 out. At ss_cold codes 101 to 103 take three points
+# and 901 to 903 one.
 
-def test_known_linearity(tmp_path):
-    path = tmp_path / plots.MODEL_FILE
-    path.write_text("code,dnl_lsb,inl_lsb\n0,0.0,0.0\n1,0.25,-0.5\n2,-0.125,0.75\n")
-    codes, dnl, inl = plots.read_linearity(path)
-    assert codes == [0, 1, 2]
-    assert dnl == [0.0, 0.25, -0.125]
-    assert inl == [0.0, -0.5, 0.75]
+MODEL = CASE / "esphal" / "spec" / "model"
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "code,inl_lsb,dnl_lsb\n0,0,0\n1,0,0\n",
-    "code,dnl_lsb,inl_lsb\n0,0,0\n",
-    "code,dnl_lsb,inl_lsb\n0,0,0\n1,0\n",
-    "code,dnl_lsb,inl_lsb\n0,0,0\n1,0,inf\n",
-    "code,dnl_lsb,inl_lsb\n1,0,0\n0,0,0\n",
-    "code,dnl_lsb,inl_lsb\n0,0,0\n0,0,0\n",
+def test_known_model_runs():
+    dnl, inl = plots.read_model_run(MODEL / "tt", "nominal")
+    assert len(dnl) == 1022 and len(inl) == 1023
+    assert dnl[510] == pytest.approx(0.5) and dnl[511] == pytest.approx(-0.5)
+    assert inl[511] == pytest.approx(0.5) and inl[512] == pytest.approx(0.0, abs=1e-9)
+
+    dnl, inl = plots.read_model_run(MODEL / "tt", "sample3")
+    assert dnl[510] == pytest.approx(1.0) and dnl[511] == pytest.approx(-1.0)
+
+    dnl, inl = plots.read_model_run(MODEL / "ss_cold", "nominal")
+    assert max(abs(dnl)) == pytest.approx(0.5)
+    assert inl[103] == pytest.approx(1.5) and inl[899] == pytest.approx(1.5) and inl[903] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_run_names():
+    assert plots.model_runs(MODEL / "tt") == ["nominal", "sample3"]
+    assert plots.model_runs(MODEL / "ss_cold") == ["nominal"]
+
+
+def test_worst_model_runs():
+    rows = plots.read_values(VALUES)
+    where, name, dnl = plots.worst_model_run(VALUES.parent, rows, "dnl")
+    assert (where, name) == ("tt", "sample3")
+    assert dnl[510] == pytest.approx(1.0)
+    where, name, inl = plots.worst_model_run(VALUES.parent, rows, "inl")
+    assert (where, name) == ("ss_cold", "nominal")
+    assert inl[500] == pytest.approx(1.5)
+
+
+def test_worst_model_run_in_both_orders(record):
+    spec = record / "esphal" / "spec"
+    rows = plots.read_values(spec / "values.csv")
+    folder = spec / "model" / "tt"
+    for kind in ("inputs", "codes"):
+        nominal, sample = folder / f"nominal.{kind}", folder / f"sample3.{kind}"
+        text = nominal.read_text()
+        nominal.write_text(sample.read_text())
+        sample.write_text(text)
+    assert plots.worst_model_run(spec, rows, "dnl")[:2] == ("tt", "nominal")
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("sample3.codes", "\n511\n", "\nx\n"),
+    ("sample3.codes", "\n1023\n", "\n1024\n"),
+    ("sample3.codes", "\n600\n600\n", "\n600\n"),
+    ("sample3.inputs", "\n0.0050\n", "\n0.0052\n"),
+    ("sample3.inputs", "\n0.0050\n", "\nnan\n"),
 ])
-def test_garbled_linearity_fails(tmp_path, text):
-    path = tmp_path / plots.MODEL_FILE
-    path.write_text(text)
+def test_garbled_model_run_fails(record, name, old, new):
+    path = record / "esphal" / "spec" / "model" / "tt" / name
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
     with pytest.raises(RecordError):
-        plots.read_linearity(path)
+        plots.read_model_run(path.parent, "sample3")
+
+
+@pytest.mark.parametrize("removed", ["tt/sample3.inputs", "tt/nominal.codes", "ss_cold/nominal.inputs"])
+def test_missing_model_file_fails(record, tmp_path, removed):
+    (record / "esphal" / "spec" / "model" / removed).unlink()
+    with pytest.raises(RecordError):
+        plots.main([str(record), "--out", str(tmp_path)])
+
+
+def test_model_row_without_its_run_fails(record):
+    spec = record / "esphal" / "spec"
+    rows = plots.read_values(spec / "values.csv")
+    shutil.rmtree(spec / "model" / "ss_cold")
+    plots.worst_model_run(spec, rows, "dnl")
+    with pytest.raises(RecordError):
+        plots.worst_model_run(spec, rows, "inl")
+
+
+@pytest.mark.parametrize("old, new", [("inl,ss_cold,1.5,", "inl,ss_cold,3.0,"),
+                                      ("dnl,tt,1.0,", "dnl,tt,2.0,")])
+def test_model_row_against_its_runs_fails(record, old, new):
+    values = record / "esphal" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace(old, new))
+    rows = plots.read_values(values)
+    with pytest.raises(RecordError):
+        plots.worst_model_run(values.parent, rows, old.split(",")[0])
 
 
 # ---------------------------------------------------------------------------
@@ -179,25 +246,18 @@ def test_garbled_linearity_fails(tmp_path, text):
 def test_plots_from_the_known_record(tmp_path, capsys):
     plots.main([str(CASE), "--out", str(tmp_path), "--run", "test"])
     printed = capsys.readouterr().out
-    for name in ("transfer.png", "noise.png"):
+    for name in ("transfer.png", "noise.png", "linearity.png"):
         size = (tmp_path / name).stat().st_size
-        assert 5_000 < size < 60_000
-    assert not (tmp_path / "linearity.png").exists()
-    assert "model is not built yet" in printed
+        assert 5_000 < size < 80_000
+        assert name in printed
 
 
-def test_model_rows_need_their_tables(record, tmp_path):
+def test_record_without_model_rows_fails(record, tmp_path):
     values = record / "esphal" / "spec" / "values.csv"
-    values.write_text(values.read_text() + "dnl,tt,0.5,LSB,model\ninl,tt,0.8,LSB,model\n")
+    kept = [line for line in values.read_text().splitlines() if not line.startswith("dnl,")]
+    values.write_text("\n".join(kept) + "\n")
     with pytest.raises(RecordError):
         plots.main([str(record), "--out", str(tmp_path)])
-
-    folder = record / "esphal" / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    lines = ["code,dnl_lsb,inl_lsb"] + [f"{code},{0.1 * (code % 3 - 1)},{0.001 * code}" for code in range(1024)]
-    (folder / plots.MODEL_FILE).write_text("\n".join(lines) + "\n")
-    plots.main([str(record), "--out", str(tmp_path)])
-    assert (tmp_path / "linearity.png").stat().st_size < 60_000
 
 
 @pytest.mark.parametrize("removed", ["transfer/tt/command.log", "noise/ff_hot_temp_80/command.log", "values.csv"])
