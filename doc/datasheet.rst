@@ -359,8 +359,10 @@ silicon decides each step on a majority of 16 conversions.
 4.1 Runs
 ~~~~~~~~
 
-Every figure in this datasheet was printed by one of the runs below, and
-each names its netlist. No figure comes from the model yet.
+Every figure in this datasheet was printed by one of the runs below. Each
+figure names its netlist: the schematic (the xschem cells with junction
+areas and estimated wire loads), the extracted layout, the real-number
+model, or the sequencer's RTL and routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -369,203 +371,39 @@ each names its netlist. No figure comes from the model yet.
    * - Run
      - What was run
      - Netlist
-   * - R3
-     - ``.ci/run`` in a clean clone of commit 515c099 with an empty HOME,
-       started on 2026-12-20 at 19:19, both configurations
-     - schematic column, extracted integrator
-   * - R4
-     - ``signoff sim`` of the ota bench alone at every corner on commit
-       463fd2a, after the fix of that bench's operating point
-     - schematic
+   * - R5
+     - ``.ci/run`` in a clean clone of commit 18d25a4 with an empty HOME,
+       both configurations, started on 2026-12-21 at 01:23:46 UTC with no
+       other simulation on the machine
+     - schematic column, extracted integrator, model, RTL and routed
+       sequencer
    * - X2
      - ``make crossed`` on commit 8bf8c9a, 2026-12-20 from 21:16 to 21:31
      - schematic
+
+R5 ended in [[R5_VERDICT_ESPHAL]] on the column and in
+[[R5_VERDICT_INTEGRATOR]] on the drawn integrator, after [[R5_WALL]] s.
 
 4.2 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives every row of ``signoff/esphal.limits.toml`` and
-``signoff/integrator.limits.toml`` with its worst figure over the row's
-corners or samples. A row of the model, the logic bench or the flow has no
-figure until that part is built.
+``signoff/integrator.limits.toml`` with its worst figure in R5 over the
+row's corners or samples. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 19 13 15 15 11 7 10
+   :widths: 20 14 15 19 13 19
 
    * - Row
      - Limit
      - Figure
      - Corner
      - Netlist
-     - Run
      - State
-   * - transfer_error_typ
-     - 0.75 LSB max
-     - 2 LSB
-     - tt
-     - schematic
-     - R3
-     - not met
-   * - transfer_error
-     - 2 LSB max
-     - 47 LSB
-     - ss_cold
-     - schematic
-     - R3
-     - not met
-   * - model_agreement
-     - 1 LSB max
-     - not built yet
-     -
-     - model
-     -
-     - not built
-   * - ota_dc_gain
-     - 80 dB min
-     - 90.02 dB
-     - ff_hot
-     - schematic
-     - R4
-     - met
-   * - ota_dc_gain (integrator)
-     - 80 dB min
-     - 90.10 dB
-     - ff_hot
-     - extracted
-     - R3
-     - met
-   * - ota_phase_margin
-     - 60 deg min
-     - 59.82 deg
-     - ff_hot
-     - schematic
-     - R3
-     - not met
-   * - cmfb_phase_margin
-     - 45 deg min
-     - 71.35 deg
-     - ss_cold
-     - schematic
-     - R3
-     - met
-   * - boost_phase_margin
-     - 45 deg min
-     - 45.44 deg
-     - ff_cold
-     - schematic
-     - R3
-     - met
-   * - halving_ratio
-     - 0.1 % max
-     - 0.446 %
-     - tt, sample 19 of 20
-     - schematic
-     - R3
-     - not met
-   * - residual_offset
-     - 1.5 LSB max
-     - no figure
-     - tt, 8 samples
-     - schematic
-     -
-     - not met
-   * - buffer_phase_margin
-     - 45 deg min
-     - 45.72 deg
-     - ff_cold
-     - schematic
-     - R3
-     - met
-   * - startup
-     - 5 us max
-     - 1.286 us
-     - tt
-     - schematic
-     - R3
-     - met
-   * - dnl
-     - 0.9 LSB max
-     - not built yet
-     -
-     - model
-     -
-     - not built
-   * - inl
-     - 1.5 LSB max
-     - not built yet
-     -
-     - model
-     -
-     - not built
-   * - inl_stretch
-     - 1 LSB max
-     - not built yet
-     -
-     - model
-     -
-     - stretch
-   * - noise
-     - 1 LSB max
-     - 1.73 LSB
-     - ff_hot, 80 C
-     - schematic
-     - R3
-     - not met
-   * - noise_stretch
-     - 0.8 LSB max
-     - 1.73 LSB
-     - ff_hot, 80 C
-     - schematic
-     - R3
-     - stretch
-   * - power
-     - 1.1 mW max
-     - 0.919 mW
-     - tt
-     - schematic
-     - R3
-     - met
-   * - logic_bench
-     - 0 failures
-     - not built yet
-     -
-     - logic
-     -
-     - not built
-   * - flow_violations
-     - 0
-     - not built yet
-     -
-     - flow
-     -
-     - not built
-   * - flow_setup_slack
-     - 0 ns min
-     - not built yet
-     -
-     - flow
-     -
-     - not built
-   * - flow_hold_slack
-     - 0 ns min
-     - not built yet
-     -
-     - flow
-     -
-     - not built
+[[R5_ROWS]]
 
-The noise figures are estimates from .noise of each event's network,
-because ngspice has no periodic noise analysis. The OTA gain row is taken
-from R4: R3 printed 73.6 dB at ss_cold in the first dump's network, read
-on an unsettled operating point of the ota bench, and R4 reads 90.02 to
-98.57 dB over the five corners with the phase margins unchanged. R3 ended
-in ``SIGNOFF FAIL`` on the column for that reading alone, because every
-other miss stands in ``signoff/pending``. The drawn integrator's
-configuration ended in ``SIGNOFF PASS`` in R3. The ranges behind the worst
-figures are 0.228 to 0.446 % for the halving ratio over 20 samples, 1.285
-to 1.286 us for start-up, and 1.51 to 1.73 LSB for noise over the three
-80 C corners.
+[[R5_ROWS_NOTE]]
 
 4.3 Transfer at nine points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -573,102 +411,28 @@ to 1.286 us for start-up, and 1.51 to 1.73 LSB for noise over the three
 The transfer bench trims the column at 27 C and 1.2 V on the corner's
 process, measures the end-point gain G at the corner without quantisation,
 and converts the code centres k at (k + 0.5) LSB / G. The row's figure is
-the largest difference between a code and its k. The codes of R3 are
-given below.
+the largest difference between a code and its k. The conversions run at
+reltol 1e-3, and a transient that stops on too small a timestep is run
+again at 1e-4. The tolerance study behind this moved one code of 18 at tt
+by one, so a code that sits near a code edge carries an uncertainty of one
+code. The model converts the same nine inputs with the same trim setting,
+and the largest difference between its codes and the transistors' is the
+model_agreement row. The codes of R5 are given below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 14 14 14 14 14
-
-   * - Centre
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - ff_hot
-   * - trim setting
-     - 6
-     - 5
-     - 5
-     - 8
-     - 8
-   * - gain G
-     - 0.983864
-     - 0.982435
-     - 0.977425
-     - 0.980845
-     - 0.984681
-   * - 16
-     - 18
-     - 18
-     - 17
-     - 18
-     - 17
-   * - 136
-     - 136
-     - 136
-     - 136
-     - 136
-     - 135
-   * - 256
-     - 257
-     - 258
-     - 258
-     - 257
-     - 257
-   * - 384
-     - 385
-     - 383
-     - 378
-     - 385
-     - 384
-   * - 512
-     - 514
-     - 506
-     - 473
-     - 514
-     - 513
-   * - 640
-     - 641
-     - 633
-     - 593
-     - 640
-     - 639
-   * - 768
-     - 770
-     - 765
-     - 758
-     - 770
-     - 768
-   * - 888
-     - 889
-     - 889
-     - 887
-     - 889
-     - 888
-   * - 1008
-     - 1008
-     - 1008
-     - 1005
-     - 1007
-     - 1006
-   * - error
-     - 2 LSB
-     - 7 LSB
-     - 47 LSB
-     - 2 LSB
-     - 2 LSB
+[[R5_TRANSFER]]
 
 .. figure:: transfer.png
 
-   Nine-point transfer and code error at the five corners, R3, schematic.
+   Nine-point transfer and code error at the five corners, R5, schematic.
    The error axis is linear within 2 LSB and logarithmic beyond.
 
 4.4 Crossed corners
 ~~~~~~~~~~~~~~~~~~~
 
 Outside the specification's corners, the shortest bench of each block ran
-at three crossed corners in X2. The figures are given below.
+at three crossed corners in X2. X2 ran before the reference bus followed
+the drawn pitch (Section 9), so its buffer figures carry the shorter bus
+of 150 fF. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -715,7 +479,32 @@ The same two rows fail here as at the specification's corners. These are
 the OTA phase margin in the unity-gain sampling network and the halving
 ratio.
 
-5. Power
+5. Linearity
+------------
+
+DNL and INL over every code come from the real-number SystemVerilog model
+of the column (``model/column.sv``), because a transistor ramp over 1024
+codes does not fit in CI. The model bench takes the model's parameters
+from block runs at each corner. One steered conversion of the schematic
+column gives the halving ratio of every step, the summing-node error
+after every dump, each dump's gain, the OTA gain fitted from the dumps
+and the CDS gain. At tt the same conversion runs on mismatch samples 3
+and 19 as well. The noise of every event comes from the noise bench's
+.noise at the same corner. The model then converts a ramp over every
+code, and the row's figure is the worst run at the corner. The
+comparator's offset moves every transition alike, so it is left out of
+DNL and INL. INL is end-point INL. The block parameters and the model's
+figures in R5 are given below.
+
+[[R5_MODEL]]
+
+[[R5_MODEL_NOTE]]
+
+.. figure:: linearity.png
+
+   [[R5_LINEARITY_CAPTION]]
+
+6. Power
 --------
 
 The power bench averages the supply current over the frame of the first
@@ -723,40 +512,15 @@ conversion after reset at tt. It counts the three reference buffers, the
 bias and one column with its phase generator, and also the local gate
 drivers of the lumped 31-column load, which sit on the same supply. The
 bench current, the reference inputs and the sequencer are not counted.
-The sign-off record holds the total only, so the split below is the
-budget, set beside the figures that were printed.
+The sequencer is digital and runs in cosimulation, so its share is an
+estimate by OpenSTA on the routed netlist at the typical corner with the
+tool's default switching activity, and is not part of the row's figure.
+The record holds the total only, so the split below is the budget, set
+beside the figures that were printed.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 22 44
+[[R5_POWER]]
 
-   * - Block
-     - Budget at tt
-     - Printed
-   * - integrator
-     - 0.42 mW
-     - 334.5 uA from the integrator's own supply (ota bench operating
-       point, tt, R3)
-   * - comparator
-     - 0.06 mW
-     -
-   * - reference buffers (three)
-     - 0.29 mW
-     -
-   * - bias
-     - 0.05 mW
-     -
-   * - phase generator
-     - 0.05 mW
-     -
-   * - sequencer
-     - 0.02 mW, estimated
-     - not simulated
-   * - total
-     - 0.89 mW
-     - 0.919 mW (power bench, tt, R3), against 1.1 mW
-
-6. Noise
+7. Noise
 --------
 
 Noise is counted at 80 C at the last comparison. ngspice has no periodic
@@ -764,95 +528,39 @@ noise analysis and its devices are silent in a transient, so the noise
 bench takes every sampling, sharing and dump event from the .noise of the
 network that it freezes, integrated over the whole band, and weights each
 by its gain to the last comparison for every code. The figure is the
-worst code. The rms that each event freezes, both halves together, was
-printed as follows in R3.
+worst code, and it is an estimate. The rms that each event freezes, both
+halves together, was printed as follows in R5.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 16 48 12 12 12
+[[R5_NOISE]]
 
-   * - Event
-     - Network
-     - tt (uV)
-     - ss_hot (uV)
-     - ff_hot (uV)
-   * - cds
-     - pixel line against the summing nodes' common mode, after the
-       difference of the two CDS samples
-     - 495.66
-     - 566.87
-     - 607.38
-   * - a_charge
-     - A charged from the references
-     - 89.36
-     - 85.78
-     - 90.10
-   * - b_clear
-     - B cleared
-     - 83.28
-     - 79.47
-     - 87.52
-   * - share
-     - A shares with B, read on A
-     - 65.61
-     - 62.23
-     - 76.36
-   * - csr
-     - VRST sample, summing-node half
-     - 77.39
-     - 73.45
-     - 80.96
-   * - css
-     - VSIG sample, summing-node half
-     - 77.48
-     - 73.45
-     - 81.03
-   * - cf_reset
-     - CF reset
-     - 119.67
-     - 108.99
-     - 108.28
-   * - dump1
-     - first dump, CSR and CSS on the summing nodes
-     - 89.23
-     - 82.90
-     - 93.48
-   * - dump
-     - later dumps
-     - 89.50
-     - 83.49
-     - 93.02
-   * - hold
-     - held output at the strobe, referred to the comparator input
-     - 134.62
-     - 129.63
-     - 151.44
-   * - null
-     - null on CAZ, before its averaging over conversions
-     - 342.07
-     - 320.68
-     - 358.24
-   * -
-     - dump factor (kT/C units per half circuit)
-     - 1.232
-     - 1.072
-     - 1.331
-   * -
-     - input-referred noise, worst code (340)
-     - 1.51 LSB
-     - 1.56 LSB
-     - 1.73 LSB
-
-The CDS event dominates. It is the common-mode noise of the summing nodes
-in unity gain, which both CDS samples take, and the other events sum to
-about 1.2 LSB at the worst code on their own.
+[[R5_NOISE_NOTE]]
 
 .. figure:: noise.png
 
    Input-referred noise at the three 80 C corners and the rms of each
-   event before its weight, R3, schematic, an estimate from .noise.
+   event before its weight, R5, schematic, an estimate from .noise.
 
-7. Layout
+8. Sequencer
+------------
+
+The sequencer (``rtl/sequencer.sv``) is checked by a self-checking
+testbench in Icarus around the column model, which converts a ramp and
+checks every switch enable, the dump sign and the code, and by a reset
+test that fails on any unknown output. It then goes through the kit's
+stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
+and fast Liberty corners together and a derate of 5 % (0.95 early,
+1.05 late). The figures of R5 are given below.
+
+[[R5_LOGIC]]
+
+The flow also runs the kit's KLayout DRC deck on the routed block. Its
+15 density and coverage rules hold over a whole chip after metal fill,
+in windows of 800 um, and cannot be met by a block on its own. The flow
+prints them as ``density_rules_open`` and does not count them in
+``violations``, so the flow_violations row does not judge density or
+coverage. They must be checked on the chip that places this macro.
+
+9. Layout
 ---------
 
 The integrator is drawn in Magic from the kit's own device generators
@@ -861,39 +569,17 @@ The integrator is drawn in Magic from the kit's own device generators
 common-centroid arrays with a ring of dummies. The two half circuits
 mirror each other about a central wiring spine, and the OTA's input pair
 and sinks are split four ways in common centroid across it. A's top plate
-carries a short Metal5 strip that trims its wiring to B's. The drawn
-block's figures are given below.
+carries a short Metal5 strip that trims its wiring to B's.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 44 16
+The column is drawn 350.2 um wide, the width that the capacitor arrays
+and the central wiring spine set, and this is the column pitch of the
+macro. The reference bus of the macro (``spice/macro.sp``) and of the
+buffer bench follows that pitch. Its 32 columns make 11.2 mm of bus, so
+each reference carries 2.4 pF of wiring at 0.21 fF/um, and the buffer
+phase margin row is judged with that load. The drawn block's figures are
+given below.
 
-   * - Figure
-     - Value
-     - Run
-   * - DRC (the kit's deck)
-     - no error
-     - R3
-   * - LVS (netgen, against the schematic without its wire loads)
-     - match
-     - R3
-   * - planted fault (one of A's dummies left out)
-     - caught by LVS
-     - R3
-   * - OTA DC gain, extracted, worst network
-     - 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold,
-       98.68 ff_cold)
-     - R3
-   * - size
-     - 350.2 um by 840.4 um (0.294 mm2)
-     - R3
-   * - extracted wiring capacitance
-     - 5.78 pF in all
-     - R3
-   * - A and B top-plate parasitics
-     - 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half),
-       matched within 0.16 fF
-     - ``make extract`` at 515c099
+[[R5_LAYOUT]]
 
 .. figure:: integrator_layout.png
 
@@ -903,44 +589,59 @@ The column benches still simulate the schematic integrator with its
 estimated wire loads. Only the drawn integrator's own gain bench runs on
 the extracted netlist.
 
-8. Open items
--------------
+10. Planted faults
+------------------
 
-The rows below are not met yet. Each stands in ``signoff/pending`` with
-its reason, and the design failures document gives the attempts.
+Each planted fault is a patch, applied to a copy of the project, that
+makes a slip a designer could make. Sign-off runs the patched copy and
+requires the named check to fail. The faults and the checks that catch
+them are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 22 38 20 20
 
-   * - Row
-     - Reason
-   * - transfer_error_typ
-     - After the trim and the end-point gain, three centres read two codes
-       high and four more one high at tt. The previous cut read 2 LSB with
-       a bow the other way, and the first cut 1 LSB.
-   * - transfer_error
-     - The first dumps still settle short at the slow corners (512 reads
-       473 at ss_cold), although widening the common-mode switches raised
-       the end-point gain there from 0.894 to 0.977.
-   * - ota_phase_margin
-     - 59.82 deg at ff_hot in the unity-gain sampling network, and 61.1 deg
-       or more at the other corners. It read 60.96 deg before the CMFB
-       sense capacitors were enlarged for noise.
-   * - halving_ratio
-     - A systematic ratio error of about +0.24 % a step remains with A and
-       B balanced in switch width, and the summing-node error reaches
-       153 uV against the 11 uV budget.
-   * - residual_offset
-     - The offset bench reads the residual in volts but runs outside CI
-       (``make mismatch``), because its CPU time does not fit beside the
-       transfer bench. It has not been run on the present design.
-   * - noise
-     - The common-mode noise of the CDS samples. Larger CMFB sense
-       capacitors took that event from 1.05 to 0.64 mV, and the other
-       events alone give about 1.2 LSB.
+   * - Fault
+     - Slip
+     - Caught by
+     - R5
+   * - ``buffer_output_cap``
+     - the reference buffer's output capacitor drawn at a tenth of its
+       side (18.25 um for 182.5 um)
+     - buffer_phase_margin row
+     - [[F_BUFFER]]
+   * - ``first_dump_sign``
+     - the sequencer counts the dump cycles from cycle 2, so the first dump
+       follows the comparator latch as well as being forced to subtract
+     - logic_bench row
+     - [[F_LOGIC]]
+   * - ``integrator_dummy_left_out``
+     - one of A's dummies (``d_ap2``) left out of the drawn integrator, so
+       A's top plate in the p half carries one dummy instead of two
+     - LVS, in the integrator's configuration
+     - [[F_LVS]]
+   * - ``integrator_b_small``
+     - B+ of the halving pair drawn 31.1 um square instead of 31.6 um,
+       3 % small against A+
+     - inl row, with ``--release`` only
+     - not run
 
-The parts below are not built yet, so their rows have no figure.
+The fault on B+ runs only with ``signoff run --release``. The inl row
+misses on the clean design (Section 5), so it has no passing figure for
+the fault to turn, and the fault stands in ``signoff/pending`` until a
+model row is met. A faults run of that patch before R5, at 01:11 on
+2026-12-21, took INL to 4.37 to 5.80 LSB at tt, ss_hot, ff_cold and
+ff_hot.
+
+11. Open items
+--------------
+
+The rows below are not met. Each stands in ``signoff/pending`` with its
+reason, and the design failures document gives the attempts.
+
+[[OPEN_ROWS]]
+
+The parts below are not built or not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -948,31 +649,57 @@ The parts below are not built yet, so their rows have no figure.
 
    * - Part
      - State
-   * - model
-     - The real-number model of the column, with its parameters from the
-       block benches, is not built. It gives model_agreement, dnl and inl.
-       Once it exists, ``make datasheet`` plots its DNL and INL over every
-       code (``linearity.png``).
-   * - logic bench
-     - The self-checking sequencer bench and its Icarus reset test are not
-       built.
-   * - flow
-     - The sequencer has not been through the kit's OpenROAD flow.
-   * - column pitch
-     - The drawn integrator is 350 um wide, against the 20 um column pitch
-       that the reference bus and the row load assume.
    * - extracted column
-     - The column benches do not use the extracted integrator yet, so the
-       every-corner transfer row is judged on the schematic.
+     - ``signoff/esphal.toml`` has no layout key for the integrator, so
+       every column bench simulates the schematic integrator with its
+       estimated wire loads, and the every-corner transfer row is judged
+       on the schematic. The extracted integrator (2004 capacitors) would
+       slow the column transients, and CI already runs near its time
+       limit.
    * - mismatch records
-     - ``make mismatch SEEDS=20`` and ``make null`` on the worst halving
-       sample were not run on the present design.
+     - ``make mismatch SEEDS=20`` (the transfer and offset benches over 20
+       samples) and ``make null`` on the worst halving sample were not run
+       on the present design.
+   * - model fault
+     - The planted fault B+ 3 % small runs only with ``--release``. INL
+       misses at tt and ss_cold and DNL at every corner on the clean
+       design, so no model row passes for the fault to turn (Section 10).
 
-9. Plots
---------
+The faults below were found in the benches and are not mended yet.
 
-``make datasheet`` writes ``transfer.png`` and ``noise.png`` in this folder
-from a finished sign-off record (``build/signoff`` by default, another
-run's folder as ``RECORD``). It reads the rows from ``values.csv`` and the
-nine codes and the noise events from each bench's own log in the same
-record. The plots here show R3.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Fault
+     - Effect
+   * - comparator bench step
+     - In the comparator's own bench (outside CI) one bisection step at
+       ss_hot stops with "timestep too small" at node ``iref``, and the
+       bisection carries on with a stale decision (trim step 16 reads
+       3.778 mV against 3.784 mV with a 0.1 ns largest step). The model's
+       copy of that bench runs with the 0.1 ns step.
+   * - halving node read
+     - The halving bench reads the summing-node error 1 ns before each
+       dump phase ends, so the step that the dump switches leave when they
+       open is not in its node error. The model's block run sees it (about
+       -130 uV on each adding dump on the tt mismatch sample 3).
+   * - ngspice log order
+     - ``esphal/ngspice.py`` writes ngspice's standard output and then
+       its standard error into the run's log, so an error line stands at
+       the end of the log, away from the step where it happened.
+
+12. Plots
+---------
+
+``make datasheet`` writes ``transfer.png``, ``noise.png`` and
+``linearity.png`` in this folder from a finished sign-off record
+(``build/signoff`` by default, another run's folder as ``RECORD``, and
+the run's name as ``RUN``). It reads the rows from ``values.csv``, the
+nine codes and the noise events from each bench's own log, and the
+model's ramps (``nominal.inputs`` and ``nominal.codes``, and
+``sampleN.inputs`` and ``sampleN.codes`` at tt) from the model bench's run
+folder at the corners of the worst DNL and INL. The plots here show R5
+(``make datasheet RECORD=/tmp/cirun5/esphal/build/signoff RUN=R5``).
+``doc/model_dnl.png`` and ``doc/model_inl.png`` are written by
+``make model`` from a run of its own.
