@@ -380,6 +380,10 @@ model, or the sequencer's RTL and routed netlist.
    * - X2
      - ``make crossed`` on commit 8bf8c9a, 2026-12-20 from 21:16 to 21:31
      - schematic
+   * - E1
+     - ``make extract`` on commit 515c099 (the layout has not changed
+       since)
+     - extracted integrator
 
 R5 ended in [[R5_VERDICT_ESPHAL]] on the column and in
 [[R5_VERDICT_INTEGRATOR]] on the drawn integrator, after [[R5_WALL]] s.
@@ -413,9 +417,9 @@ process, measures the end-point gain G at the corner without quantisation,
 and converts the code centres k at (k + 0.5) LSB / G. The row's figure is
 the largest difference between a code and its k. The conversions run at
 reltol 1e-3, and a transient that stops on too small a timestep is run
-again at 1e-4. The tolerance study behind this moved one code of 18 at tt
-by one, so a code that sits near a code edge carries an uncertainty of one
-code. The model converts the same nine inputs with the same trim setting,
+again at 1e-4. In the tolerance study behind this, one of the nine codes
+at tt moved by one (16 read 17 at 1e-3 and 18 at 1e-4), so a code that
+sits near a code edge carries an uncertainty of one code. The model converts the same nine inputs with the same trim setting,
 and the largest difference between its codes and the transistors' is the
 model_agreement row. The codes of R5 are given below.
 
@@ -518,7 +522,35 @@ tool's default switching activity, and is not part of the row's figure.
 The record holds the total only, so the split below is the budget, set
 beside the figures that were printed.
 
-[[R5_POWER]]
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Block
+     - Budget at tt
+     - Printed in R5
+   * - integrator
+     - 0.42 mW
+     - [[P_INT]]
+   * - comparator
+     - 0.06 mW
+     -
+   * - reference buffers (three)
+     - 0.29 mW
+     -
+   * - bias
+     - 0.05 mW
+     -
+   * - phase generator
+     - 0.05 mW
+     -
+   * - total of the power bench
+     - 0.87 mW
+     - [[P_TOTAL]] (power bench, tt, schematic), against 1.1 mW
+   * - sequencer
+     - 0.02 mW
+     - [[P_SEQ]] (estimate by OpenSTA, routed netlist, typical corner,
+       default activity), not in the row's figure
 
 7. Noise
 --------
@@ -551,7 +583,14 @@ stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
 and fast Liberty corners together and a derate of 5 % (0.95 early,
 1.05 late). The figures of R5 are given below.
 
-[[R5_LOGIC]]
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - R5
+     - Row
+[[LOGIC_ROWS]]
 
 The flow also runs the kit's KLayout DRC deck on the routed block. Its
 15 density and coverage rules hold over a whole chip after metal fill,
@@ -579,7 +618,35 @@ each reference carries 2.4 pF of wiring at 0.21 fF/um, and the buffer
 phase margin row is judged with that load. The drawn block's figures are
 given below.
 
-[[R5_LAYOUT]]
+.. list-table::
+   :header-rows: 1
+   :widths: 40 44 16
+
+   * - Figure
+     - Value
+     - Run
+   * - DRC (the kit's deck)
+     - [[L_DRC]]
+     - R5
+   * - LVS (netgen, against the schematic without its wire loads)
+     - [[L_LVS]]
+     - R5
+   * - OTA DC gain, extracted, worst network
+     - [[L_GAIN]]
+     - R5
+   * - size
+     - [[L_SIZE]]
+     - R5
+   * - extracted wiring capacitance
+     - [[L_WIRE]]
+     - R5
+   * - A and B top-plate parasitics
+     - 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half),
+       matched within 0.16 fF
+     - E1
+   * - reference bus at the 350.2 um pitch (VREFP, VREFN, VCM)
+     - 11.2 mm, 2.4 pF on each reference
+     - ``spice/macro.sp``
 
 .. figure:: integrator_layout.png
 
@@ -639,7 +706,47 @@ ff_hot.
 The rows below are not met. Each stands in ``signoff/pending`` with its
 reason, and the design failures document gives the attempts.
 
-[[OPEN_ROWS]]
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Row
+     - Reason
+   * - transfer_error_typ
+     - [[O_TYP]] After the trim and the end-point gain, the codes at tt
+       run high by one or two, with the bow the other way from the
+       previous cut. The first cut read 1 LSB.
+   * - transfer_error
+     - [[O_ALL]] The first dumps still settle short at the slow corners,
+       although widening the common-mode switches raised the end-point
+       gain at ss_cold from 0.894 to 0.977.
+   * - ota_phase_margin
+     - [[O_PM]] The worst is the unity-gain sampling network. The row read
+       60.96 deg before the CMFB sense capacitors were enlarged for noise.
+   * - halving_ratio
+     - [[O_HALF]] A systematic ratio error of about +0.24 % a step remains
+       with A and B balanced in switch width. About 0.16 % of it scales
+       with the share switch's width, as its channel charge does, because
+       a floating bottom plate still passes part of the charge that the
+       top plate takes. The summing-node error reaches about 150 uV
+       against the 11 uV budget on some samples.
+   * - residual_offset
+     - The offset bench reads the residual in volts but runs outside CI
+       (``make mismatch``), because its eight samples of five steered
+       transients need more CPU time than CI leaves beside the transfer
+       bench. It has not been run on the present design.
+   * - noise
+     - [[O_NOISE]] The common-mode noise of the CDS samples dominates.
+       Larger CMFB sense capacitors took that event from 1.05 to 0.64 mV,
+       and the other events alone give about 1.2 LSB at the worst code.
+   * - dnl
+     - [[O_DNL]] A keeps 0.18 to 0.48 % more than half at every share (the
+       halving row), which the model carries into the MSB transition as
+       a missing code at 512.
+   * - inl
+     - [[O_INL]] The halving error, and at ss_cold the low OTA gain fitted
+       from the dumps and the CDS gain that the slow-corner settling of
+       the transfer row leaves.
 
 The parts below are not built or not run yet.
 
