@@ -371,10 +371,11 @@ model, or the sequencer's RTL and routed netlist.
    * - Run
      - What was run
      - Netlist
-   * - R5
-     - ``.ci/run`` in a clean clone of commit 18d25a4 with an empty HOME,
-       both configurations, started on 2026-12-21 at 01:23:46 UTC with no
-       other simulation on the machine
+   * - R6
+     - ``.ci/run`` in a clean clone of commit 48ee869 with an empty HOME,
+       both configurations, started on 2026-12-21 at 01:49 UTC. Its
+       circuits, benches and limits are those of commit 18d25a4, with
+       longer bench time-outs.
      - schematic column, extracted integrator, model, RTL and routed
        sequencer
    * - X2
@@ -385,14 +386,14 @@ model, or the sequencer's RTL and routed netlist.
        since)
      - extracted integrator
 
-R5 ended in [[R5_VERDICT_ESPHAL]] on the column and in
+R6 ended in [[R5_VERDICT_ESPHAL]] on the column and in
 [[R5_VERDICT_INTEGRATOR]] on the drawn integrator, after [[R5_WALL]] s.
 
 4.2 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives every row of ``signoff/esphal.limits.toml`` and
-``signoff/integrator.limits.toml`` with its worst figure in R5 over the
+``signoff/integrator.limits.toml`` with its worst figure in R6 over the
 row's corners or samples. Stretch rows are printed and gate nothing.
 
 .. list-table::
@@ -421,13 +422,13 @@ again at 1e-4. In the tolerance study behind this, one of the nine codes
 at tt moved by one (16 read 17 at 1e-3 and 18 at 1e-4), so a code that
 sits near a code edge carries an uncertainty of one code. The model converts the same nine inputs with the same trim setting,
 and the largest difference between its codes and the transistors' is the
-model_agreement row. The codes of R5 are given below.
+model_agreement row. The codes of R6 are given below.
 
 [[R5_TRANSFER]]
 
 .. figure:: transfer.png
 
-   Nine-point transfer and code error at the five corners, R5, schematic.
+   Nine-point transfer and code error at the five corners, R6, schematic.
    The error axis is linear within 2 LSB and logarithmic beyond.
 
 4.4 Crossed corners
@@ -498,7 +499,7 @@ and 19 as well. The noise of every event comes from the noise bench's
 code, and the row's figure is the worst run at the corner. The
 comparator's offset moves every transition alike, so it is left out of
 DNL and INL. INL is end-point INL. The block parameters and the model's
-figures in R5 are given below.
+figures in R6 are given below.
 
 [[R5_MODEL]]
 
@@ -528,7 +529,7 @@ beside the figures that were printed.
 
    * - Block
      - Budget at tt
-     - Printed in R5
+     - Printed in R6
    * - integrator
      - 0.42 mW
      - [[P_INT]]
@@ -561,7 +562,7 @@ bench takes every sampling, sharing and dump event from the .noise of the
 network that it freezes, integrated over the whole band, and weights each
 by its gain to the last comparison for every code. The figure is the
 worst code, and it is an estimate. The rms that each event freezes, both
-halves together, was printed as follows in R5.
+halves together, was printed as follows in R6.
 
 [[R5_NOISE]]
 
@@ -570,7 +571,7 @@ halves together, was printed as follows in R5.
 .. figure:: noise.png
 
    Input-referred noise at the three 80 C corners and the rms of each
-   event before its weight, R5, schematic, an estimate from .noise.
+   event before its weight, R6, schematic, an estimate from .noise.
 
 8. Sequencer
 ------------
@@ -581,14 +582,14 @@ checks every switch enable, the dump sign and the code, and by a reset
 test that fails on any unknown output. It then goes through the kit's
 stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
 and fast Liberty corners together and a derate of 5 % (0.95 early,
-1.05 late). The figures of R5 are given below.
+1.05 late). The figures of R6 are given below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Figure
-     - R5
+     - R6
      - Row
 [[LOGIC_ROWS]]
 
@@ -627,19 +628,19 @@ given below.
      - Run
    * - DRC (the kit's deck)
      - [[L_DRC]]
-     - R5
+     - R6
    * - LVS (netgen, against the schematic without its wire loads)
      - [[L_LVS]]
-     - R5
+     - R6
    * - OTA DC gain, extracted, worst network
      - [[L_GAIN]]
-     - R5
+     - R6
    * - size
      - [[L_SIZE]]
-     - R5
+     - R6
    * - extracted wiring capacitance
      - [[L_WIRE]]
-     - R5
+     - R6
    * - A and B top-plate parasitics
      - 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half),
        matched within 0.16 fF
@@ -671,7 +672,7 @@ them are listed below.
    * - Fault
      - Slip
      - Caught by
-     - R5
+     - R6
    * - ``buffer_output_cap``
      - the reference buffer's output capacitor drawn at a tenth of its
        side (18.25 um for 182.5 um)
@@ -696,7 +697,7 @@ them are listed below.
 The fault on B+ runs only with ``signoff run --release``. The inl row
 misses on the clean design (Section 5), so it has no passing figure for
 the fault to turn, and the fault stands in ``signoff/pending`` until a
-model row is met. A faults run of that patch before R5, at 01:11 on
+model row is met. A faults run of that patch before R6, at 01:11 on
 2026-12-21, took INL to 4.37 to 5.80 LSB at tt, ss_hot, ff_cold and
 ff_hot.
 
@@ -806,7 +807,6 @@ the run's name as ``RUN``). It reads the rows from ``values.csv``, the
 nine codes and the noise events from each bench's own log, and the
 model's ramps (``nominal.inputs`` and ``nominal.codes``, and
 ``sampleN.inputs`` and ``sampleN.codes`` at tt) from the model bench's run
-folder at the corners of the worst DNL and INL. The plots here show R5
-(``make datasheet RECORD=/tmp/cirun5/esphal/build/signoff RUN=R5``).
+folder at the corners of the worst DNL and INL. The plots here show R6.
 ``doc/model_dnl.png`` and ``doc/model_inl.png`` are written by
 ``make model`` from a run of its own.
