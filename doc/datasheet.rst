@@ -627,19 +627,21 @@ given below.
      - Value
      - Run
    * - DRC (the kit's deck)
-     - [[L_DRC]]
+     - no violation (density rules are not run on this cell, and antenna
+       rules are not run)
      - R6
    * - LVS (netgen, against the schematic without its wire loads)
-     - [[L_LVS]]
+     - 177 devices and 69 ports match
      - R6
    * - OTA DC gain, extracted, worst network
-     - [[L_GAIN]]
+     - 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold,
+       98.68 ff_cold)
      - R6
    * - size
-     - [[L_SIZE]]
+     - 0.294 mm2 (350.2 um by 840.4 um)
      - R6
    * - extracted wiring capacitance
-     - [[L_WIRE]]
+     - 5783 fF in all
      - R6
    * - A and B top-plate parasitics
      - 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half),
@@ -687,7 +689,8 @@ them are listed below.
      - one of A's dummies (``d_ap2``) left out of the drawn integrator, so
        A's top plate in the p half carries one dummy instead of two
      - LVS, in the integrator's configuration
-     - [[F_LVS]]
+     - caught, the dummy ``d_ap1`` reads half its width in the layout
+       (9 against 18 um NMOS, 16 against 32 um PMOS)
    * - ``integrator_b_small``
      - B+ of the halving pair drawn 31.1 um square instead of 31.6 um,
        3 % small against A+
