@@ -376,8 +376,31 @@ model, or the sequencer's RTL and routed netlist.
        both configurations, started on 2026-12-21 at 01:49 UTC. Its
        circuits, benches and limits are those of commit 18d25a4, with
        longer bench time-outs.
-     - schematic column, extracted integrator, model, RTL and routed
-       sequencer
+     - extracted integrator (the column's configuration was still running
+       when this datasheet was written)
+   * - R3
+     - ``.ci/run`` in a clean clone of commit 515c099 with an empty HOME,
+       started on 2026-12-20 at 19:19, both configurations
+     - schematic column
+   * - R4
+     - ``signoff sim`` of the ota bench alone at every corner on commit
+       463fd2a, after the fix of that bench's operating point
+     - schematic
+   * - B1
+     - ``signoff sim`` of the buffer bench at every corner, 2026-12-21 at
+       00:25, with the reference bus at the drawn pitch (commit c00098d)
+     - schematic
+   * - M1
+     - ``signoff sim`` of the model bench, one corner at a time, on
+       2026-12-21 between 00:00 (ff_hot) and 01:00 (tt), while the bench
+       was being finished. The last change to the model's code before R6
+       (commit c1869ec, 160 codes of margin on the ramp) came after all
+       five.
+     - model, schematic block parameters
+   * - L1
+     - ``signoff sim`` of the logic and flow benches, 2026-12-20 at 23:40,
+       before the later changes of the column model (commit 03508d4)
+     - RTL, routed sequencer
    * - X2
      - ``make crossed`` on commit 8bf8c9a, 2026-12-20 from 21:16 to 21:31
      - schematic
@@ -386,29 +409,199 @@ model, or the sequencer's RTL and routed netlist.
        since)
      - extracted integrator
 
-R6 ended in [[R5_VERDICT_ESPHAL]] on the column and in
-[[R5_VERDICT_INTEGRATOR]] on the drawn integrator, after [[R5_WALL]] s.
+In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``.
+The column's configuration had not ended when this datasheet was written,
+so its rows carry the latest figures printed before R6, each with its run.
+R3 ran the transfer and start-up benches at reltol 1e-4, and R6 runs them
+at 1e-3 (Section 4.3).
 
 4.2 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives every row of ``signoff/esphal.limits.toml`` and
 ``signoff/integrator.limits.toml`` with its worst figure in R6 over the
-row's corners or samples. Stretch rows are printed and gate nothing.
+row's corners or samples and the run that printed it. Stretch rows are
+printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 15 19 13 19
+   :widths: 19 13 14 18 14 7 15
 
    * - Row
      - Limit
      - Figure
      - Corner
      - Netlist
+     - Run
      - State
-[[R5_ROWS]]
+   * - transfer_error_typ
+     - 0.75 LSB max
+     - 2 LSB
+     - tt
+     - schematic
+     - R3
+     - not met
+   * - transfer_error
+     - 2 LSB max
+     - 47 LSB
+     - ss_cold
+     - schematic
+     - R3
+     - not met
+   * - model_agreement
+     - 1 LSB max
+     - no figure yet
+     -
+     - model
+     -
+     - not printed yet
+   * - ota_dc_gain
+     - 80 dB min
+     - 90.02 dB
+     - ff_hot
+     - schematic
+     - R4
+     - met
+   * - ota_dc_gain (integrator)
+     - 80 dB min
+     - 90.10 dB
+     - ff_hot
+     - extracted
+     - R6
+     - met
+   * - ota_phase_margin
+     - 60 deg min
+     - 59.82 deg
+     - ff_hot
+     - schematic
+     - R3
+     - not met
+   * - cmfb_phase_margin
+     - 45 deg min
+     - 71.35 deg
+     - ss_cold
+     - schematic
+     - R3
+     - met
+   * - boost_phase_margin
+     - 45 deg min
+     - 45.44 deg
+     - ff_cold
+     - schematic
+     - R3
+     - met
+   * - halving_ratio
+     - 0.1 % max
+     - 0.446 %
+     - tt, sample 19 of 20
+     - schematic
+     - R3
+     - not met
+   * - residual_offset
+     - 1.5 LSB max
+     - no figure
+     - tt, 8 samples
+     - schematic
+     -
+     - not met, not run in CI
+   * - buffer_phase_margin
+     - 45 deg min
+     - 46.53 deg
+     - ff_cold
+     - schematic
+     - B1
+     - met
+   * - startup
+     - 5 us max
+     - 1.286 us
+     - tt
+     - schematic
+     - R3
+     - met
+   * - dnl
+     - 0.9 LSB max
+     - 1.93 LSB
+     - tt, sample 3
+     - model
+     - M1
+     - not met
+   * - inl
+     - 1.5 LSB max
+     - 2.69 LSB
+     - tt, sample 3
+     - model
+     - M1
+     - not met
+   * - inl_stretch
+     - 1 LSB max
+     - 2.69 LSB
+     - tt, sample 3
+     - model
+     - M1
+     - stretch, not reached
+   * - noise
+     - 1 LSB max
+     - 1.73 LSB
+     - ff_hot, 80 C
+     - schematic, .noise estimate
+     - R3
+     - not met
+   * - noise_stretch
+     - 0.8 LSB max
+     - 1.73 LSB
+     - ff_hot, 80 C
+     - schematic, .noise estimate
+     - R3
+     - stretch, not reached
+   * - power
+     - 1.1 mW max
+     - 0.919 mW
+     - tt
+     - schematic
+     - R3
+     - met
+   * - logic_bench
+     - 0 failures
+     - 0
+     -
+     - RTL
+     - L1
+     - met
+   * - flow_violations
+     - 0
+     - 0
+     -
+     - routed
+     - L1
+     - met
+   * - flow_setup_slack
+     - 0 ns min
+     - 36.11 ns
+     - slow
+     - routed
+     - L1
+     - met
+   * - flow_hold_slack
+     - 0 ns min
+     - 0.185 ns
+     - fast
+     - routed
+     - L1
+     - met
 
-[[R5_ROWS_NOTE]]
+The noise figures are estimates from .noise of each event's network,
+because ngspice has no periodic noise analysis. The model rows take their
+block parameters from the schematic (Section 5). The logic and flow rows
+have no process corner. The flow times its own slow and fast Liberty
+corners, and its violations do not include the 15 density and coverage
+rules of the kit's DRC deck (Section 8). The ranges behind the worst
+figures are 90.02 to 98.57 dB for the OTA gain, 0.228 to 0.446 % for the
+halving ratio over 20 samples, 46.53 to 59.99 deg for the buffer, 1.285
+to 1.286 us for start-up, 0.85 to 2.69 LSB for INL, and 1.51 to
+1.73 LSB for noise over the three 80 C corners. R3 ended in
+``SIGNOFF FAIL`` on the column for one row without a pending entry, the
+OTA gain of 73.6 dB at ss_cold, which was read on an unsettled operating
+point of the ota bench and is replaced here by R4.
 
 4.3 Transfer at nine points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -422,13 +615,96 @@ again at 1e-4. In the tolerance study behind this, one of the nine codes
 at tt moved by one (16 read 17 at 1e-3 and 18 at 1e-4), so a code that
 sits near a code edge carries an uncertainty of one code. The model converts the same nine inputs with the same trim setting,
 and the largest difference between its codes and the transistors' is the
-model_agreement row. The codes of R6 are given below.
+model_agreement row. R6 had not printed its codes when this datasheet was
+written. The codes of R3, with the trim setting and the end-point gain,
+are given below.
 
-[[R5_TRANSFER]]
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14
+
+   * - Centre
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - trim setting
+     - 6
+     - 5
+     - 5
+     - 8
+     - 8
+   * - gain G
+     - 0.983864
+     - 0.982435
+     - 0.977425
+     - 0.980845
+     - 0.984681
+   * - 16
+     - 18
+     - 18
+     - 17
+     - 18
+     - 17
+   * - 136
+     - 136
+     - 136
+     - 136
+     - 136
+     - 135
+   * - 256
+     - 257
+     - 258
+     - 258
+     - 257
+     - 257
+   * - 384
+     - 385
+     - 383
+     - 378
+     - 385
+     - 384
+   * - 512
+     - 514
+     - 506
+     - 473
+     - 514
+     - 513
+   * - 640
+     - 641
+     - 633
+     - 593
+     - 640
+     - 639
+   * - 768
+     - 770
+     - 765
+     - 758
+     - 770
+     - 768
+   * - 888
+     - 889
+     - 889
+     - 887
+     - 889
+     - 888
+   * - 1008
+     - 1008
+     - 1008
+     - 1005
+     - 1007
+     - 1006
+   * - error
+     - 2 LSB
+     - 7 LSB
+     - 47 LSB
+     - 2 LSB
+     - 2 LSB
 
 .. figure:: transfer.png
 
-   Nine-point transfer and code error at the five corners, R6, schematic.
+   Nine-point transfer and code error at the five corners, R3, schematic.
    The error axis is linear within 2 LSB and logarithmic beyond.
 
 4.4 Crossed corners
@@ -499,15 +775,77 @@ and 19 as well. The noise of every event comes from the noise bench's
 code, and the row's figure is the worst run at the corner. The
 comparator's offset moves every transition alike, so it is left out of
 DNL and INL. INL is end-point INL. The block parameters and the model's
-figures in R6 are given below.
+figures of M1 are given below, because R6 had not printed its model
+bench when this datasheet was written. The samples at tt share the
+nominal run's CDS gain.
 
-[[R5_MODEL]]
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 16 14 16 16
 
-[[R5_MODEL_NOTE]]
+   * - Corner
+     - Worst ratio error of steps 1 to 4 (%)
+     - OTA gain from the dumps (dB)
+     - CDS gain
+     - DNL (LSB)
+     - INL (LSB)
+   * - tt
+     - 0.266
+     - 98.2
+     - 0.994
+     - 1.00
+     - 1.29
+   * - tt, sample 3
+     - 0.264
+     - 67.8
+     - 0.994
+     - 1.93
+     - 2.69
+   * - tt, sample 19
+     - 0.446
+     - 84.8
+     - 0.994
+     - 1.00
+     - 1.30
+   * - ss_hot
+     - 0.312
+     - 68.1
+     - 0.975
+     - 1.00
+     - 1.35
+   * - ss_cold
+     - 0.484
+     - 61.6
+     - 0.846
+     - 1.00
+     - 2.65
+   * - ff_cold
+     - 0.219
+     - 96.4
+     - 0.995
+     - 1.00
+     - 0.85
+   * - ff_hot
+     - 0.179
+     - 80.2
+     - 0.994
+     - 1.00
+     - 1.04
+
+Every corner reads a DNL of 1.0 LSB, a missing code at 512, because A
+keeps more than half at every share (the halving row), and the model
+carries that into the MSB transition. Sample 3, which reads 1.93 LSB, has
+the largest summing-node error of the three runs at tt (172 uV), and its
+dump switches move the output by about -130 uV on each adding dump when
+they open. INL follows the fitted OTA gain. At ss_cold the
+gain of 61.6 dB and the CDS gain of 0.846 come from the dumps that settle
+short at the slow corners, the cause of the transfer row's miss there.
 
 .. figure:: linearity.png
 
-   [[R5_LINEARITY_CAPTION]]
+   DNL and end-point INL over every code at the worst corner of each row
+   (tt, mismatch sample 3, for both), M1, model with block parameters from
+   the schematic. The limits are dashed and the INL stretch limit dotted.
 
 6. Power
 --------
@@ -521,7 +859,8 @@ The sequencer is digital and runs in cosimulation, so its share is an
 estimate by OpenSTA on the routed netlist at the typical corner with the
 tool's default switching activity, and is not part of the row's figure.
 The record holds the total only, so the split below is the budget, set
-beside the figures that were printed.
+beside the figures that were printed. R6 had not printed its power bench
+when this datasheet was written.
 
 .. list-table::
    :header-rows: 1
@@ -532,7 +871,8 @@ beside the figures that were printed.
      - Printed in R6
    * - integrator
      - 0.42 mW
-     - [[P_INT]]
+     - 334.5 uA from the integrator's own supply (ota bench operating
+       point, tt, R3)
    * - comparator
      - 0.06 mW
      -
@@ -547,11 +887,15 @@ beside the figures that were printed.
      -
    * - total of the power bench
      - 0.87 mW
-     - [[P_TOTAL]] (power bench, tt, schematic), against 1.1 mW
+     - 0.919 mW (power bench, tt, schematic, R3), against 1.1 mW
    * - sequencer
      - 0.02 mW
-     - [[P_SEQ]] (estimate by OpenSTA, routed netlist, typical corner,
-       default activity), not in the row's figure
+     - 32.2 uW (estimate by OpenSTA, routed netlist, typical corner,
+       default activity, L1), not in the row's figure
+
+The sequencer's estimate is above its budget of 0.02 mW. It still leaves
+the total well within the row, but it depends on the activity that
+OpenSTA assumes, not on the sequencer's own switching in a conversion.
 
 7. Noise
 --------
@@ -562,16 +906,97 @@ bench takes every sampling, sharing and dump event from the .noise of the
 network that it freezes, integrated over the whole band, and weights each
 by its gain to the last comparison for every code. The figure is the
 worst code, and it is an estimate. The rms that each event freezes, both
-halves together, was printed as follows in R6.
+halves together, was printed as follows in R3, because R6 had not
+printed its noise bench when this datasheet was written.
 
-[[R5_NOISE]]
+.. list-table::
+   :header-rows: 1
+   :widths: 16 48 12 12 12
 
-[[R5_NOISE_NOTE]]
+   * - Event
+     - Network
+     - tt (uV)
+     - ss_hot (uV)
+     - ff_hot (uV)
+   * - cds
+     - pixel line against the summing nodes' common mode, after the
+       difference of the two CDS samples
+     - 495.66
+     - 566.87
+     - 607.38
+   * - a_charge
+     - A charged from the references
+     - 89.36
+     - 85.78
+     - 90.10
+   * - b_clear
+     - B cleared
+     - 83.28
+     - 79.47
+     - 87.52
+   * - share
+     - A shares with B, read on A
+     - 65.61
+     - 62.23
+     - 76.36
+   * - csr
+     - VRST sample, summing-node half
+     - 77.39
+     - 73.45
+     - 80.96
+   * - css
+     - VSIG sample, summing-node half
+     - 77.48
+     - 73.45
+     - 81.03
+   * - cf_reset
+     - CF reset
+     - 119.67
+     - 108.99
+     - 108.28
+   * - dump1
+     - first dump, CSR and CSS on the summing nodes
+     - 89.23
+     - 82.90
+     - 93.48
+   * - dump
+     - later dumps
+     - 89.50
+     - 83.49
+     - 93.02
+   * - hold
+     - held output at the strobe, referred to the comparator input
+     - 134.62
+     - 129.63
+     - 151.44
+   * - null
+     - null on CAZ, before its averaging over conversions
+     - 342.07
+     - 320.68
+     - 358.24
+   * -
+     - dump factor (kT/C units per half circuit)
+     - 1.232
+     - 1.072
+     - 1.331
+   * -
+     - input-referred noise, worst code (340)
+     - 1.51 LSB
+     - 1.56 LSB
+     - 1.73 LSB
+
+The CDS event dominates. It is the common-mode noise of the summing nodes
+in unity gain, which both CDS samples take, and the other events sum to
+about 1.2 LSB at the worst code on their own. The model of Section 5
+converts 400 times at code 341 with the noise of every event taken from
+.noise at its corner, and its code spread (M1) is 1.46 LSB rms at tt,
+1.53 at ss_hot and 1.67 at ff_hot. The model's figure is printed for
+comparison and judges no row.
 
 .. figure:: noise.png
 
    Input-referred noise at the three 80 C corners and the rms of each
-   event before its weight, R6, schematic, an estimate from .noise.
+   event before its weight, R3, schematic, an estimate from .noise.
 
 8. Sequencer
 ------------
@@ -582,16 +1007,37 @@ checks every switch enable, the dump sign and the code, and by a reset
 test that fails on any unknown output. It then goes through the kit's
 stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
 and fast Liberty corners together and a derate of 5 % (0.95 early,
-1.05 late). The figures of R6 are given below.
+1.05 late). R6 had not printed these benches when this datasheet was
+written. The figures of L1 are given below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Figure
-     - R6
+     - L1
      - Row
-[[LOGIC_ROWS]]
+   * - sequencer testbench, checks and failures
+     - 81826 checks, 0 failures
+     - logic_bench
+   * - reset test, checks and failures
+     - 980 checks, 0 failures
+     - logic_bench
+   * - router, antenna and layout DRC violations
+     - 0, 0 and 0
+     - flow_violations
+   * - density and coverage rules open (not counted)
+     - 15
+     -
+   * - setup slack, slow and fast
+     - 36.114 and 36.852 ns
+     - flow_setup_slack
+   * - hold slack, slow and fast
+     - 0.540 and 0.185 ns
+     - flow_hold_slack
+   * - power at the typical corner, default activity
+     - 32.2 uW, estimated
+     -
 
 The flow also runs the kit's KLayout DRC deck on the routed block. Its
 15 density and coverage rules hold over a whole chip after metal fill,
@@ -679,12 +1125,12 @@ them are listed below.
      - the reference buffer's output capacitor drawn at a tenth of its
        side (18.25 um for 182.5 um)
      - buffer_phase_margin row
-     - [[F_BUFFER]]
+     - not run yet. In R3 it took the margin to -51.96 deg at ff_cold.
    * - ``first_dump_sign``
      - the sequencer counts the dump cycles from cycle 2, so the first dump
        follows the comparator latch as well as being forced to subtract
      - logic_bench row
-     - [[F_LOGIC]]
+     - not run yet
    * - ``integrator_dummy_left_out``
      - one of A's dummies (``d_ap2``) left out of the drawn integrator, so
        A's top plate in the p half carries one dummy instead of two
@@ -717,38 +1163,44 @@ reason, and the design failures document gives the attempts.
    * - Row
      - Reason
    * - transfer_error_typ
-     - [[O_TYP]] After the trim and the end-point gain, the codes at tt
-       run high by one or two, with the bow the other way from the
-       previous cut. The first cut read 1 LSB.
+     - 2 LSB in R3. After the trim and the end-point gain, 16, 512 and 768
+       read two codes high and four more centres one high. The previous
+       cut read 2 LSB with a bow the other way, and the first cut 1 LSB.
    * - transfer_error
-     - [[O_ALL]] The first dumps still settle short at the slow corners,
-       although widening the common-mode switches raised the end-point
-       gain at ss_cold from 0.894 to 0.977.
+     - 47 LSB at ss_cold and 7 LSB at ss_hot in R3. The first dumps
+       still settle short at the slow corners, although widening the
+       common-mode switches raised the end-point gain at ss_cold from
+       0.894 to 0.977.
    * - ota_phase_margin
-     - [[O_PM]] The worst is the unity-gain sampling network. The row read
-       60.96 deg before the CMFB sense capacitors were enlarged for noise.
+     - 59.82 deg at ff_hot in R3, in the unity-gain sampling network, and
+       61.1 deg or more at the other corners. The row read 60.96 deg
+       before the CMFB sense capacitors were enlarged for noise.
    * - halving_ratio
-     - [[O_HALF]] A systematic ratio error of about +0.24 % a step remains
-       with A and B balanced in switch width. About 0.16 % of it scales
-       with the share switch's width, as its channel charge does, because
-       a floating bottom plate still passes part of the charge that the
-       top plate takes. The summing-node error reaches about 150 uV
-       against the 11 uV budget on some samples.
+     - 0.446 % in R3 on sample 19, and 0.228 % or more on every sample.
+       A systematic ratio error of about +0.24 % a step remains with A
+       and B balanced in switch width. About 0.16 % of it scales with the
+       share switch's width, as its channel charge does, because a
+       floating bottom plate still passes part of the charge that the top
+       plate takes. The summing-node error reaches 153 uV against the
+       11 uV budget (samples 2 to 5, R3).
    * - residual_offset
      - The offset bench reads the residual in volts but runs outside CI
        (``make mismatch``), because its eight samples of five steered
        transients need more CPU time than CI leaves beside the transfer
        bench. It has not been run on the present design.
    * - noise
-     - [[O_NOISE]] The common-mode noise of the CDS samples dominates.
-       Larger CMFB sense capacitors took that event from 1.05 to 0.64 mV,
-       and the other events alone give about 1.2 LSB at the worst code.
+     - 1.73 LSB at ff_hot in R3, an estimate from .noise. The
+       common-mode noise of the CDS samples dominates. Larger CMFB sense
+       capacitors took that event from 1.05 to 0.64 mV, and the other
+       events alone give about 1.2 LSB at the worst code.
    * - dnl
-     - [[O_DNL]] A keeps 0.18 to 0.48 % more than half at every share (the
-       halving row), which the model carries into the MSB transition as
-       a missing code at 512.
+     - 1.0 LSB at every corner and 1.93 LSB on sample 3 at tt in M1. A
+       keeps 0.18 to 0.48 % more than half at every share (the halving
+       row), which the model carries into the MSB transition as a missing
+       code at 512.
    * - inl
-     - [[O_INL]] The halving error, and at ss_cold the low OTA gain fitted
+     - 2.69 LSB on sample 3 at tt and 2.65 LSB at ss_cold in M1. The causes
+       are the halving error, and at ss_cold the low OTA gain fitted
        from the dumps and the CDS gain that the slow-corner settling of
        the transfer row leaves.
 
