@@ -388,7 +388,8 @@ model, or the sequencer's RTL and routed netlist.
      - schematic
    * - B1
      - ``signoff sim`` of the buffer bench at every corner, 2026-12-21 at
-       00:25, with the reference bus at the drawn pitch (commit c00098d)
+       00:25, with the reference bus at the drawn pitch (the change of
+       commit c00098d)
      - schematic
    * - M1
      - ``signoff sim`` of the model bench, one corner at a time, on
@@ -401,6 +402,10 @@ model, or the sequencer's RTL and routed netlist.
      - ``signoff sim`` of the logic and flow benches, 2026-12-20 at 23:40,
        before the later changes of the column model (commit 03508d4)
      - RTL, routed sequencer
+   * - F1
+     - sign-off's faults run of ``integrator_b_small`` (the inl row
+       alone), 2026-12-21 at 01:11, on the model's branch before R6
+     - model, schematic block parameters
    * - X2
      - ``make crossed`` on commit 8bf8c9a, 2026-12-20 from 21:16 to 21:31
      - schematic
@@ -613,11 +618,12 @@ the largest difference between a code and its k. The conversions run at
 reltol 1e-3, and a transient that stops on too small a timestep is run
 again at 1e-4. In the tolerance study behind this, one of the nine codes
 at tt moved by one (16 read 17 at 1e-3 and 18 at 1e-4), so a code that
-sits near a code edge carries an uncertainty of one code. The model converts the same nine inputs with the same trim setting,
-and the largest difference between its codes and the transistors' is the
-model_agreement row. R6 had not printed its codes when this datasheet was
-written. The codes of R3, with the trim setting and the end-point gain,
-are given below.
+sits near a code edge carries an uncertainty of one code. The model
+converts the same nine inputs with the same trim setting, and the largest
+difference between its codes and the transistors' is the model_agreement
+row. R6 had not printed its codes when this datasheet was written. The
+codes of R3, with the trim setting and the end-point gain, are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -770,8 +776,8 @@ from block runs at each corner. One steered conversion of the schematic
 column gives the halving ratio of every step, the summing-node error
 after every dump, each dump's gain, the OTA gain fitted from the dumps
 and the CDS gain. At tt the same conversion runs on mismatch samples 3
-and 19 as well. The noise of every event comes from the noise bench's
-.noise at the same corner. The model then converts a ramp over every
+and 19 as well. For the model's noise run, the noise of every event
+comes from the noise bench's .noise at the same corner. The model then converts a ramp over every
 code, and the row's figure is the worst run at the corner. The
 comparator's offset moves every transition alike, so it is left out of
 DNL and INL. INL is end-point INL. The block parameters and the model's
@@ -1002,9 +1008,10 @@ comparison and judges no row.
 ------------
 
 The sequencer (``rtl/sequencer.sv``) is checked by a self-checking
-testbench in Icarus around the column model, which converts a ramp and
-checks every switch enable, the dump sign and the code, and by a reset
-test that fails on any unknown output. It then goes through the kit's
+testbench in Icarus around the column model and by a reset test. The
+testbench converts a ramp and checks the dump sign in every cycle, VALID,
+the enables during reset, and every code against the model's own code
+and the strobes. The reset test fails on any unknown output. It then goes through the kit's
 stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
 and fast Liberty corners together and a derate of 5 % (0.95 early,
 1.05 late). R6 had not printed these benches when this datasheet was
@@ -1040,8 +1047,8 @@ written. The figures of L1 are given below.
      -
 
 The flow also runs the kit's KLayout DRC deck on the routed block. Its
-15 density and coverage rules hold over a whole chip after metal fill,
-in windows of 800 um, and cannot be met by a block on its own. The flow
+15 density and coverage rules apply to a whole chip after metal fill,
+in windows of 800 um, and not to a block on its own. The flow
 prints them as ``density_rules_open`` and does not count them in
 ``violations``, so the flow_violations row does not judge density or
 coverage. They must be checked on the chip that places this macro.
@@ -1057,12 +1064,13 @@ mirror each other about a central wiring spine, and the OTA's input pair
 and sinks are split four ways in common centroid across it. A's top plate
 carries a short Metal5 strip that trims its wiring to B's.
 
-The column is drawn 350.2 um wide, the width that the capacitor arrays
-and the central wiring spine set, and this is the column pitch of the
-macro. The reference bus of the macro (``spice/macro.sp``) and of the
-buffer bench follows that pitch. Its 32 columns make 11.2 mm of bus, so
-each reference carries 2.4 pF of wiring at 0.21 fF/um, and the buffer
-phase margin row is judged with that load. The drawn block's figures are
+The drawn integrator is 350.2 um wide, a width that the capacitor arrays
+and the central wiring spine set, so the column pitch is 350.2 um rather
+than a pixel pitch. The reference bus of the macro (``spice/macro.sp``)
+and of the buffer bench follows that pitch. Its 32 columns make 11.2 mm
+of bus, so each reference carries 2.4 pF of wiring at 0.21 fF/um, where
+150 fF stood for a 20 um pitch before. The buffer's worst phase margin
+went from 45.72 deg (R3) to 46.53 deg (B1) with it. The drawn block's figures are
 given below.
 
 .. list-table::
@@ -1146,9 +1154,8 @@ them are listed below.
 The fault on B+ runs only with ``signoff run --release``. The inl row
 misses on the clean design (Section 5), so it has no passing figure for
 the fault to turn, and the fault stands in ``signoff/pending`` until a
-model row is met. A faults run of that patch before R6, at 01:11 on
-2026-12-21, took INL to 4.37 to 5.80 LSB at tt, ss_hot, ff_cold and
-ff_hot.
+model row is met. In F1 the patch took INL to 4.37 to 5.80 LSB at tt,
+ss_hot, ff_cold and ff_hot.
 
 11. Open items
 --------------
@@ -1262,6 +1269,11 @@ the run's name as ``RUN``). It reads the rows from ``values.csv``, the
 nine codes and the noise events from each bench's own log, and the
 model's ramps (``nominal.inputs`` and ``nominal.codes``, and
 ``sampleN.inputs`` and ``sampleN.codes`` at tt) from the model bench's run
-folder at the corners of the worst DNL and INL. The plots here show R6.
-``doc/model_dnl.png`` and ``doc/model_inl.png`` are written by
-``make model`` from a run of its own.
+folder at the corners of the worst DNL and INL.
+
+R6 had not ended when this datasheet was written. ``transfer.png`` and
+``noise.png`` here show R3, and ``linearity.png`` shows M1, whose five
+corners ran as separate records and were joined into one for the plot.
+Once R6 has ended, ``make datasheet RECORD=<its build/signoff> RUN=R6``
+replaces all three. ``model_dnl.png`` and ``model_inl.png`` are written
+by ``make model`` from a run of its own.
