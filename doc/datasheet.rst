@@ -995,9 +995,10 @@ The CDS event dominates. It is the common-mode noise of the summing nodes
 in unity gain, which both CDS samples take, and the other events sum to
 about 1.2 LSB at the worst code on their own. The model of Section 5
 converts 400 times at code 341 with the noise of every event taken from
-.noise at its corner, and its code spread (M1) is 1.46 LSB rms at tt,
-1.53 at ss_hot and 1.67 at ff_hot. The model's figure is printed for
-comparison and judges no row.
+.noise at its corner. Its code spread in M1 is 1.53 LSB rms at ss_hot
+and 1.67 at ff_hot, both at 80 C, and 1.46 at tt, which the model bench
+runs at 27 C. The model's figure is printed for comparison and judges no
+row.
 
 .. figure:: noise.png
 
