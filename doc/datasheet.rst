@@ -376,16 +376,13 @@ model, or the sequencer's RTL and routed netlist.
        both configurations, started on 2026-12-21 at 01:49 UTC. Its
        circuits, benches and limits are those of commit 18d25a4, with
        longer bench time-outs.
-     - extracted integrator (the column's configuration was still running
-       when this datasheet was written)
+     - extracted integrator, and the column's ota bench on the schematic
+       (the rest of the column's configuration was still running when
+       this datasheet was written)
    * - R3
      - ``.ci/run`` in a clean clone of commit 515c099 with an empty HOME,
        started on 2026-12-20 at 19:19, both configurations
      - schematic column
-   * - R4
-     - ``signoff sim`` of the ota bench alone at every corner on commit
-       463fd2a, after the fix of that bench's operating point
-     - schematic
    * - B1
      - ``signoff sim`` of the buffer bench at every corner, 2026-12-21 at
        00:25, with the reference bus at the drawn pitch (the change of
@@ -415,8 +412,10 @@ model, or the sequencer's RTL and routed netlist.
      - extracted integrator
 
 In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``.
-The column's configuration had not ended when this datasheet was written,
-so its rows carry the latest figures printed before R6, each with its run.
+The column's configuration had not ended when this datasheet was written.
+Its ota bench had printed all five corners, so the four OTA rows are from
+R6, and the other rows carry the latest figures printed before R6, each
+with its run.
 R3 ran the transfer and start-up benches at reltol 1e-4, and R6 runs them
 at 1e-3 (Section 4.3).
 
@@ -465,7 +464,7 @@ printed and gate nothing.
      - 90.02 dB
      - ff_hot
      - schematic
-     - R4
+     - R6
      - met
    * - ota_dc_gain (integrator)
      - 80 dB min
@@ -479,21 +478,21 @@ printed and gate nothing.
      - 59.82 deg
      - ff_hot
      - schematic
-     - R3
+     - R6
      - not met
    * - cmfb_phase_margin
      - 45 deg min
-     - 71.35 deg
+     - 71.59 deg
      - ss_cold
      - schematic
-     - R3
+     - R6
      - met
    * - boost_phase_margin
      - 45 deg min
      - 45.44 deg
      - ff_cold
      - schematic
-     - R3
+     - R6
      - met
    * - halving_ratio
      - 0.1 % max
@@ -606,7 +605,7 @@ to 1.286 us for start-up, 0.85 to 2.69 LSB for INL, and 1.51 to
 1.73 LSB for noise over the three 80 C corners. R3 ended in
 ``SIGNOFF FAIL`` on the column for one row without a pending entry, the
 OTA gain of 73.6 dB at ss_cold, which was read on an unsettled operating
-point of the ota bench and is replaced here by R4.
+point of the ota bench. With that fixed, R6 reads 97.84 dB there.
 
 4.3 Transfer at nine points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -878,7 +877,7 @@ when this datasheet was written.
    * - integrator
      - 0.42 mW
      - 334.5 uA from the integrator's own supply (ota bench operating
-       point, tt, R3)
+       point, tt, R6)
    * - comparator
      - 0.06 mW
      -
@@ -1180,8 +1179,8 @@ reason, and the design failures document gives the attempts.
        common-mode switches raised the end-point gain at ss_cold from
        0.894 to 0.977.
    * - ota_phase_margin
-     - 59.82 deg at ff_hot in R3, in the unity-gain sampling network, and
-       61.1 deg or more at the other corners. The row read 60.96 deg
+     - 59.82 deg at ff_hot in R6 (as in R3), in the unity-gain sampling
+       network, and 60.74 deg or more at the other corners. The row read 60.96 deg
        before the CMFB sense capacitors were enlarged for noise.
    * - halving_ratio
      - 0.446 % in R3 on sample 19, and 0.228 % or more on every sample.
