@@ -359,8 +359,10 @@ silicon decides each step on a majority of 16 conversions.
 4.1 Runs
 ~~~~~~~~
 
-Every figure in this datasheet was printed by one of the runs below, and
-each names its netlist. No figure comes from the model yet.
+Every figure in this datasheet was printed by one of the runs below. Each
+figure names its netlist: the schematic (the xschem cells with junction
+areas and estimated wire loads), the extracted layout, the real-number
+model, or the sequencer's RTL and routed netlist.
 
 .. list-table::
    :header-rows: 1
@@ -369,29 +371,65 @@ each names its netlist. No figure comes from the model yet.
    * - Run
      - What was run
      - Netlist
+   * - R6
+     - ``.ci/run`` in a clean clone of commit 48ee869 with an empty HOME,
+       both configurations, started on 2026-12-21 at 01:49 UTC. Its
+       circuits, benches and limits are those of commit 18d25a4, with
+       longer bench time-outs.
+     - extracted integrator, and the column's ota bench on the schematic
+       (the rest of the column's configuration was still running when
+       this datasheet was written)
    * - R3
      - ``.ci/run`` in a clean clone of commit 515c099 with an empty HOME,
        started on 2026-12-20 at 19:19, both configurations
-     - schematic column, extracted integrator
-   * - R4
-     - ``signoff sim`` of the ota bench alone at every corner on commit
-       463fd2a, after the fix of that bench's operating point
+     - schematic column
+   * - B1
+     - ``signoff sim`` of the buffer bench at every corner, 2026-12-21 at
+       00:25, with the reference bus at the drawn pitch (the change of
+       commit c00098d)
      - schematic
+   * - M1
+     - ``signoff sim`` of the model bench, one corner at a time, on
+       2026-12-21 between 00:00 (ff_hot) and 01:00 (tt), while the bench
+       was being finished. The last change to the model's code before R6
+       (commit c1869ec, 160 codes of margin on the ramp) came after all
+       five.
+     - model, schematic block parameters
+   * - L1
+     - ``signoff sim`` of the logic and flow benches, 2026-12-20 at 23:40,
+       before the later changes of the column model (commit 03508d4)
+     - RTL, routed sequencer
+   * - F1
+     - sign-off's faults run of ``integrator_b_small`` (the inl row
+       alone), 2026-12-21 at 01:11, on the model's branch before R6
+     - model, schematic block parameters
    * - X2
      - ``make crossed`` on commit 8bf8c9a, 2026-12-20 from 21:16 to 21:31
      - schematic
+   * - E1
+     - ``make extract`` on commit 515c099 (the layout has not changed
+       since)
+     - extracted integrator
+
+In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``.
+The column's configuration had not ended when this datasheet was written.
+Its ota bench had printed all five corners, so the four OTA rows are from
+R6, and the other rows carry the latest figures printed before R6, each
+with its run.
+R3 ran the transfer and start-up benches at reltol 1e-4, and R6 runs them
+at 1e-3 (Section 4.3).
 
 4.2 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The table gives every row of ``signoff/esphal.limits.toml`` and
-``signoff/integrator.limits.toml`` with its worst figure over the row's
-corners or samples. A row of the model, the logic bench or the flow has no
-figure until that part is built.
+``signoff/integrator.limits.toml`` with its worst figure in R6 over the
+row's corners or samples and the run that printed it. Stretch rows are
+printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
-   :widths: 19 13 15 15 11 7 10
+   :widths: 19 13 14 18 14 7 15
 
    * - Row
      - Limit
@@ -416,45 +454,45 @@ figure until that part is built.
      - not met
    * - model_agreement
      - 1 LSB max
-     - not built yet
+     - no figure yet
      -
      - model
      -
-     - not built
+     - not printed yet
    * - ota_dc_gain
      - 80 dB min
      - 90.02 dB
      - ff_hot
      - schematic
-     - R4
+     - R6
      - met
    * - ota_dc_gain (integrator)
      - 80 dB min
      - 90.10 dB
      - ff_hot
      - extracted
-     - R3
+     - R6
      - met
    * - ota_phase_margin
      - 60 deg min
      - 59.82 deg
      - ff_hot
      - schematic
-     - R3
+     - R6
      - not met
    * - cmfb_phase_margin
      - 45 deg min
-     - 71.35 deg
+     - 71.59 deg
      - ss_cold
      - schematic
-     - R3
+     - R6
      - met
    * - boost_phase_margin
      - 45 deg min
      - 45.44 deg
      - ff_cold
      - schematic
-     - R3
+     - R6
      - met
    * - halving_ratio
      - 0.1 % max
@@ -469,13 +507,13 @@ figure until that part is built.
      - tt, 8 samples
      - schematic
      -
-     - not met
+     - not met, not run in CI
    * - buffer_phase_margin
      - 45 deg min
-     - 45.72 deg
+     - 46.53 deg
      - ff_cold
      - schematic
-     - R3
+     - B1
      - met
    * - startup
      - 5 us max
@@ -486,39 +524,39 @@ figure until that part is built.
      - met
    * - dnl
      - 0.9 LSB max
-     - not built yet
-     -
+     - 1.93 LSB
+     - tt, sample 3
      - model
-     -
-     - not built
+     - M1
+     - not met
    * - inl
      - 1.5 LSB max
-     - not built yet
-     -
+     - 2.69 LSB
+     - tt, sample 3
      - model
-     -
-     - not built
+     - M1
+     - not met
    * - inl_stretch
      - 1 LSB max
-     - not built yet
-     -
+     - 2.69 LSB
+     - tt, sample 3
      - model
-     -
-     - stretch
+     - M1
+     - stretch, not reached
    * - noise
      - 1 LSB max
      - 1.73 LSB
      - ff_hot, 80 C
-     - schematic
+     - schematic, .noise estimate
      - R3
      - not met
    * - noise_stretch
      - 0.8 LSB max
      - 1.73 LSB
      - ff_hot, 80 C
-     - schematic
+     - schematic, .noise estimate
      - R3
-     - stretch
+     - stretch, not reached
    * - power
      - 1.1 mW max
      - 0.919 mW
@@ -528,44 +566,46 @@ figure until that part is built.
      - met
    * - logic_bench
      - 0 failures
-     - not built yet
+     - 0
      -
-     - logic
-     -
-     - not built
+     - RTL
+     - L1
+     - met
    * - flow_violations
      - 0
-     - not built yet
+     - 0
      -
-     - flow
-     -
-     - not built
+     - routed
+     - L1
+     - met
    * - flow_setup_slack
      - 0 ns min
-     - not built yet
-     -
-     - flow
-     -
-     - not built
+     - 36.11 ns
+     - slow
+     - routed
+     - L1
+     - met
    * - flow_hold_slack
      - 0 ns min
-     - not built yet
-     -
-     - flow
-     -
-     - not built
+     - 0.185 ns
+     - fast
+     - routed
+     - L1
+     - met
 
 The noise figures are estimates from .noise of each event's network,
-because ngspice has no periodic noise analysis. The OTA gain row is taken
-from R4: R3 printed 73.6 dB at ss_cold in the first dump's network, read
-on an unsettled operating point of the ota bench, and R4 reads 90.02 to
-98.57 dB over the five corners with the phase margins unchanged. R3 ended
-in ``SIGNOFF FAIL`` on the column for that reading alone, because every
-other miss stands in ``signoff/pending``. The drawn integrator's
-configuration ended in ``SIGNOFF PASS`` in R3. The ranges behind the worst
-figures are 0.228 to 0.446 % for the halving ratio over 20 samples, 1.285
-to 1.286 us for start-up, and 1.51 to 1.73 LSB for noise over the three
-80 C corners.
+because ngspice has no periodic noise analysis. The model rows take their
+block parameters from the schematic (Section 5). The logic and flow rows
+have no process corner. The flow times its own slow and fast Liberty
+corners, and its violations do not include the 15 density and coverage
+rules of the kit's DRC deck (Section 8). The ranges behind the worst
+figures are 90.02 to 98.57 dB for the OTA gain, 0.228 to 0.446 % for the
+halving ratio over 20 samples, 46.53 to 59.99 deg for the buffer, 1.285
+to 1.286 us for start-up, 0.85 to 2.69 LSB for INL, and 1.51 to
+1.73 LSB for noise over the three 80 C corners. R3 ended in
+``SIGNOFF FAIL`` on the column for one row without a pending entry, the
+OTA gain of 73.6 dB at ss_cold, which was read on an unsettled operating
+point of the ota bench. With that fixed, R6 reads 97.84 dB there.
 
 4.3 Transfer at nine points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -573,8 +613,16 @@ to 1.286 us for start-up, and 1.51 to 1.73 LSB for noise over the three
 The transfer bench trims the column at 27 C and 1.2 V on the corner's
 process, measures the end-point gain G at the corner without quantisation,
 and converts the code centres k at (k + 0.5) LSB / G. The row's figure is
-the largest difference between a code and its k. The codes of R3 are
-given below.
+the largest difference between a code and its k. The conversions run at
+reltol 1e-3, and a transient that stops on too small a timestep is run
+again at 1e-4. In the tolerance study behind this, one of the nine codes
+at tt moved by one (16 read 17 at 1e-3 and 18 at 1e-4), so a code that
+sits near a code edge carries an uncertainty of one code. The model
+converts the same nine inputs with the same trim setting, and the largest
+difference between its codes and the transistors' is the model_agreement
+row. R6 had not printed its codes when this datasheet was written. The
+codes of R3, with the trim setting and the end-point gain, are given
+below.
 
 .. list-table::
    :header-rows: 1
@@ -668,7 +716,9 @@ given below.
 ~~~~~~~~~~~~~~~~~~~
 
 Outside the specification's corners, the shortest bench of each block ran
-at three crossed corners in X2. The figures are given below.
+at three crossed corners in X2. X2 ran before the reference bus followed
+the drawn pitch (Section 9), so its buffer figures carry the shorter bus
+of 150 fF. The figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -715,7 +765,94 @@ The same two rows fail here as at the specification's corners. These are
 the OTA phase margin in the unity-gain sampling network and the halving
 ratio.
 
-5. Power
+5. Linearity
+------------
+
+DNL and INL over every code come from the real-number SystemVerilog model
+of the column (``model/column.sv``), because a transistor ramp over 1024
+codes does not fit in CI. The model bench takes the model's parameters
+from block runs at each corner. One steered conversion of the schematic
+column gives the halving ratio of every step, the summing-node error
+after every dump, each dump's gain, the OTA gain fitted from the dumps
+and the CDS gain. At tt the same conversion runs on mismatch samples 3
+and 19 as well. For the model's noise run, the noise of every event
+comes from the noise bench's .noise at the same corner. The model then converts a ramp over every
+code, and the row's figure is the worst run at the corner. The
+comparator's offset moves every transition alike, so it is left out of
+DNL and INL. INL is end-point INL. The block parameters and the model's
+figures of M1 are given below, because R6 had not printed its model
+bench when this datasheet was written. The samples at tt share the
+nominal run's CDS gain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 16 14 16 16
+
+   * - Corner
+     - Worst ratio error of steps 1 to 4 (%)
+     - OTA gain from the dumps (dB)
+     - CDS gain
+     - DNL (LSB)
+     - INL (LSB)
+   * - tt
+     - 0.266
+     - 98.2
+     - 0.994
+     - 1.00
+     - 1.29
+   * - tt, sample 3
+     - 0.264
+     - 67.8
+     - 0.994
+     - 1.93
+     - 2.69
+   * - tt, sample 19
+     - 0.446
+     - 84.8
+     - 0.994
+     - 1.00
+     - 1.30
+   * - ss_hot
+     - 0.312
+     - 68.1
+     - 0.975
+     - 1.00
+     - 1.35
+   * - ss_cold
+     - 0.484
+     - 61.6
+     - 0.846
+     - 1.00
+     - 2.65
+   * - ff_cold
+     - 0.219
+     - 96.4
+     - 0.995
+     - 1.00
+     - 0.85
+   * - ff_hot
+     - 0.179
+     - 80.2
+     - 0.994
+     - 1.00
+     - 1.04
+
+Every corner reads a DNL of 1.0 LSB, a missing code at 512, because A
+keeps more than half at every share (the halving row), and the model
+carries that into the MSB transition. Sample 3, which reads 1.93 LSB, has
+the largest summing-node error of the three runs at tt (172 uV), and its
+dump switches move the output by about -130 uV on each adding dump when
+they open. INL follows the fitted OTA gain. At ss_cold the
+gain of 61.6 dB and the CDS gain of 0.846 come from the dumps that settle
+short at the slow corners, the cause of the transfer row's miss there.
+
+.. figure:: linearity.png
+
+   DNL and end-point INL over every code at the worst corner of each row
+   (tt, mismatch sample 3, for both), M1, model with block parameters from
+   the schematic. The limits are dashed and the INL stretch limit dotted.
+
+6. Power
 --------
 
 The power bench averages the supply current over the frame of the first
@@ -723,8 +860,12 @@ conversion after reset at tt. It counts the three reference buffers, the
 bias and one column with its phase generator, and also the local gate
 drivers of the lumped 31-column load, which sit on the same supply. The
 bench current, the reference inputs and the sequencer are not counted.
-The sign-off record holds the total only, so the split below is the
-budget, set beside the figures that were printed.
+The sequencer is digital and runs in cosimulation, so its share is an
+estimate by OpenSTA on the routed netlist at the typical corner with the
+tool's default switching activity, and is not part of the row's figure.
+The record holds the total only, so the split below is the budget, set
+beside the figures that were printed. R6 had not printed its power bench
+when this datasheet was written.
 
 .. list-table::
    :header-rows: 1
@@ -732,11 +873,11 @@ budget, set beside the figures that were printed.
 
    * - Block
      - Budget at tt
-     - Printed
+     - Printed in R6
    * - integrator
      - 0.42 mW
      - 334.5 uA from the integrator's own supply (ota bench operating
-       point, tt, R3)
+       point, tt, R6)
    * - comparator
      - 0.06 mW
      -
@@ -749,14 +890,19 @@ budget, set beside the figures that were printed.
    * - phase generator
      - 0.05 mW
      -
+   * - total of the power bench
+     - 0.87 mW
+     - 0.919 mW (power bench, tt, schematic, R3), against 1.1 mW
    * - sequencer
-     - 0.02 mW, estimated
-     - not simulated
-   * - total
-     - 0.89 mW
-     - 0.919 mW (power bench, tt, R3), against 1.1 mW
+     - 0.02 mW
+     - 32.2 uW (estimate by OpenSTA, routed netlist, typical corner,
+       default activity, L1), not in the row's figure
 
-6. Noise
+The sequencer's estimate is above its budget of 0.02 mW. It still leaves
+the total well within the row, but it depends on the activity that
+OpenSTA assumes, not on the sequencer's own switching in a conversion.
+
+7. Noise
 --------
 
 Noise is counted at 80 C at the last comparison. ngspice has no periodic
@@ -764,8 +910,9 @@ noise analysis and its devices are silent in a transient, so the noise
 bench takes every sampling, sharing and dump event from the .noise of the
 network that it freezes, integrated over the whole band, and weights each
 by its gain to the last comparison for every code. The figure is the
-worst code. The rms that each event freezes, both halves together, was
-printed as follows in R3.
+worst code, and it is an estimate. The rms that each event freezes, both
+halves together, was printed as follows in R3, because R6 had not
+printed its noise bench when this datasheet was written.
 
 .. list-table::
    :header-rows: 1
@@ -845,14 +992,68 @@ printed as follows in R3.
 
 The CDS event dominates. It is the common-mode noise of the summing nodes
 in unity gain, which both CDS samples take, and the other events sum to
-about 1.2 LSB at the worst code on their own.
+about 1.2 LSB at the worst code on their own. The model of Section 5
+converts 400 times at code 341 with the noise of every event taken from
+.noise at its corner. Its code spread in M1 is 1.53 LSB rms at ss_hot
+and 1.67 at ff_hot, both at 80 C, and 1.46 at tt, which the model bench
+runs at 27 C. The model's figure is printed for comparison and judges no
+row.
 
 .. figure:: noise.png
 
    Input-referred noise at the three 80 C corners and the rms of each
    event before its weight, R3, schematic, an estimate from .noise.
 
-7. Layout
+8. Sequencer
+------------
+
+The sequencer (``rtl/sequencer.sv``) is checked by a self-checking
+testbench in Icarus around the column model and by a reset test. The
+testbench converts a ramp and checks the dump sign in every cycle, VALID,
+the enables during reset, and every code against the model's own code
+and the strobes. The reset test fails on any unknown output. It then goes through the kit's
+stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
+and fast Liberty corners together and a derate of 5 % (0.95 early,
+1.05 late). R6 had not printed these benches when this datasheet was
+written. The figures of L1 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - L1
+     - Row
+   * - sequencer testbench, checks and failures
+     - 81826 checks, 0 failures
+     - logic_bench
+   * - reset test, checks and failures
+     - 980 checks, 0 failures
+     - logic_bench
+   * - router, antenna and layout DRC violations
+     - 0, 0 and 0
+     - flow_violations
+   * - density and coverage rules open (not counted)
+     - 15
+     -
+   * - setup slack, slow and fast
+     - 36.114 and 36.852 ns
+     - flow_setup_slack
+   * - hold slack, slow and fast
+     - 0.540 and 0.185 ns
+     - flow_hold_slack
+   * - power at the typical corner, default activity
+     - 32.2 uW, estimated
+     -
+
+The flow also runs the kit's KLayout DRC deck on the routed block. Its
+15 density and coverage rules apply to a whole chip after metal fill,
+in windows of 800 um, and not to a block on its own. The flow
+prints them as ``density_rules_open`` and does not count them in
+``violations``, so the flow_violations row does not judge density or
+coverage. They must be checked on the chip that places this macro.
+
+9. Layout
 ---------
 
 The integrator is drawn in Magic from the kit's own device generators
@@ -861,8 +1062,16 @@ The integrator is drawn in Magic from the kit's own device generators
 common-centroid arrays with a ring of dummies. The two half circuits
 mirror each other about a central wiring spine, and the OTA's input pair
 and sinks are split four ways in common centroid across it. A's top plate
-carries a short Metal5 strip that trims its wiring to B's. The drawn
-block's figures are given below.
+carries a short Metal5 strip that trims its wiring to B's.
+
+The drawn integrator is 350.2 um wide, a width that the capacitor arrays
+and the central wiring spine set, so the column pitch is 350.2 um rather
+than a pixel pitch. The reference bus of the macro (``spice/macro.sp``)
+and of the buffer bench follows that pitch. Its 32 columns make 11.2 mm
+of bus, so each reference carries 2.4 pF of wiring at 0.21 fF/um, where
+150 fF stood for a 20 um pitch before. The buffer's worst phase margin
+went from 45.72 deg (R3) to 46.53 deg (B1) with it. The drawn block's figures are
+given below.
 
 .. list-table::
    :header-rows: 1
@@ -872,28 +1081,29 @@ block's figures are given below.
      - Value
      - Run
    * - DRC (the kit's deck)
-     - no error
-     - R3
+     - no violation (density rules are not run on this cell, and antenna
+       rules are not run)
+     - R6
    * - LVS (netgen, against the schematic without its wire loads)
-     - match
-     - R3
-   * - planted fault (one of A's dummies left out)
-     - caught by LVS
-     - R3
+     - 177 devices and 69 ports match
+     - R6
    * - OTA DC gain, extracted, worst network
      - 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold,
        98.68 ff_cold)
-     - R3
+     - R6
    * - size
-     - 350.2 um by 840.4 um (0.294 mm2)
-     - R3
+     - 0.294 mm2 (350.2 um by 840.4 um)
+     - R6
    * - extracted wiring capacitance
-     - 5.78 pF in all
-     - R3
+     - 5783 fF in all
+     - R6
    * - A and B top-plate parasitics
      - 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half),
        matched within 0.16 fF
-     - ``make extract`` at 515c099
+     - E1
+   * - reference bus at the 350.2 um pitch (VREFP, VREFN, VCM)
+     - 11.2 mm, 2.4 pF on each reference
+     - ``spice/macro.sp``
 
 .. figure:: integrator_layout.png
 
@@ -903,11 +1113,55 @@ The column benches still simulate the schematic integrator with its
 estimated wire loads. Only the drawn integrator's own gain bench runs on
 the extracted netlist.
 
-8. Open items
--------------
+10. Planted faults
+------------------
 
-The rows below are not met yet. Each stands in ``signoff/pending`` with
-its reason, and the design failures document gives the attempts.
+Each planted fault is a patch, applied to a copy of the project, that
+makes a slip a designer could make. Sign-off runs the patched copy and
+requires the named check to fail. The faults and the checks that catch
+them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Fault
+     - Slip
+     - Caught by
+     - R6
+   * - ``buffer_output_cap``
+     - the reference buffer's output capacitor drawn at a tenth of its
+       side (18.25 um for 182.5 um)
+     - buffer_phase_margin row
+     - not run yet. In R3 it took the margin to -51.96 deg at ff_cold.
+   * - ``first_dump_sign``
+     - the sequencer counts the dump cycles from cycle 2, so the first dump
+       follows the comparator latch as well as being forced to subtract
+     - logic_bench row
+     - not run yet
+   * - ``integrator_dummy_left_out``
+     - one of A's dummies (``d_ap2``) left out of the drawn integrator, so
+       A's top plate in the p half carries one dummy instead of two
+     - LVS, in the integrator's configuration
+     - caught, the dummy ``d_ap1`` reads half its width in the layout
+       (9 against 18 um NMOS, 16 against 32 um PMOS)
+   * - ``integrator_b_small``
+     - B+ of the halving pair drawn 31.1 um square instead of 31.6 um,
+       3 % small against A+
+     - inl row, with ``--release`` only
+     - not run
+
+The fault on B+ runs only with ``signoff run --release``. The inl row
+misses on the clean design (Section 5), so it has no passing figure for
+the fault to turn, and the fault stands in ``signoff/pending`` until a
+model row is met. In F1 the patch took INL to 4.37 to 5.80 LSB at tt,
+ss_hot, ff_cold and ff_hot.
+
+11. Open items
+--------------
+
+The rows below are not met. Each stands in ``signoff/pending`` with its
+reason, and the design failures document gives the attempts.
 
 .. list-table::
    :header-rows: 1
@@ -916,31 +1170,48 @@ its reason, and the design failures document gives the attempts.
    * - Row
      - Reason
    * - transfer_error_typ
-     - After the trim and the end-point gain, three centres read two codes
-       high and four more one high at tt. The previous cut read 2 LSB with
-       a bow the other way, and the first cut 1 LSB.
+     - 2 LSB in R3. After the trim and the end-point gain, 16, 512 and 768
+       read two codes high and four more centres one high. The previous
+       cut read 2 LSB with a bow the other way, and the first cut 1 LSB.
    * - transfer_error
-     - The first dumps still settle short at the slow corners (512 reads
-       473 at ss_cold), although widening the common-mode switches raised
-       the end-point gain there from 0.894 to 0.977.
+     - 47 LSB at ss_cold and 7 LSB at ss_hot in R3. The first dumps
+       still settle short at the slow corners, although widening the
+       common-mode switches raised the end-point gain at ss_cold from
+       0.894 to 0.977.
    * - ota_phase_margin
-     - 59.82 deg at ff_hot in the unity-gain sampling network, and 61.1 deg
-       or more at the other corners. It read 60.96 deg before the CMFB
-       sense capacitors were enlarged for noise.
+     - 59.82 deg at ff_hot in R6 (as in R3), in the unity-gain sampling
+       network, and 60.74 deg or more at the other corners. The row read 60.96 deg
+       before the CMFB sense capacitors were enlarged for noise.
    * - halving_ratio
-     - A systematic ratio error of about +0.24 % a step remains with A and
-       B balanced in switch width, and the summing-node error reaches
-       153 uV against the 11 uV budget.
+     - 0.446 % in R3 on sample 19, and 0.228 % or more on every sample.
+       A systematic ratio error of about +0.24 % a step remains with A
+       and B balanced in switch width. About 0.16 % of it scales with the
+       share switch's width, as its channel charge does, because a
+       floating bottom plate still passes part of the charge that the top
+       plate takes. The summing-node error reaches 153 uV against the
+       11 uV budget (samples 2 to 5, R3).
    * - residual_offset
      - The offset bench reads the residual in volts but runs outside CI
-       (``make mismatch``), because its CPU time does not fit beside the
-       transfer bench. It has not been run on the present design.
+       (``make mismatch``), because its eight samples of five steered
+       transients need more CPU time than CI leaves beside the transfer
+       bench. It has not been run on the present design.
    * - noise
-     - The common-mode noise of the CDS samples. Larger CMFB sense
+     - 1.73 LSB at ff_hot in R3, an estimate from .noise. The
+       common-mode noise of the CDS samples dominates. Larger CMFB sense
        capacitors took that event from 1.05 to 0.64 mV, and the other
-       events alone give about 1.2 LSB.
+       events alone give about 1.2 LSB at the worst code.
+   * - dnl
+     - 1.0 LSB at every corner and 1.93 LSB on sample 3 at tt in M1. A
+       keeps 0.18 to 0.48 % more than half at every share (the halving
+       row), which the model carries into the MSB transition as a missing
+       code at 512.
+   * - inl
+     - 2.69 LSB on sample 3 at tt and 2.65 LSB at ss_cold in M1. The causes
+       are the halving error, and at ss_cold the low OTA gain fitted
+       from the dumps and the CDS gain that the slow-corner settling of
+       the transfer row leaves.
 
-The parts below are not built yet, so their rows have no figure.
+The parts below are not built or not run yet.
 
 .. list-table::
    :header-rows: 1
@@ -948,31 +1219,61 @@ The parts below are not built yet, so their rows have no figure.
 
    * - Part
      - State
-   * - model
-     - The real-number model of the column, with its parameters from the
-       block benches, is not built. It gives model_agreement, dnl and inl.
-       Once it exists, ``make datasheet`` plots its DNL and INL over every
-       code (``linearity.png``).
-   * - logic bench
-     - The self-checking sequencer bench and its Icarus reset test are not
-       built.
-   * - flow
-     - The sequencer has not been through the kit's OpenROAD flow.
-   * - column pitch
-     - The drawn integrator is 350 um wide, against the 20 um column pitch
-       that the reference bus and the row load assume.
    * - extracted column
-     - The column benches do not use the extracted integrator yet, so the
-       every-corner transfer row is judged on the schematic.
+     - ``signoff/esphal.toml`` has no layout key for the integrator, so
+       every column bench simulates the schematic integrator with its
+       estimated wire loads, and the every-corner transfer row is judged
+       on the schematic. The extracted integrator (2004 capacitors) would
+       slow the column transients, and CI already runs near its time
+       limit.
    * - mismatch records
-     - ``make mismatch SEEDS=20`` and ``make null`` on the worst halving
-       sample were not run on the present design.
+     - ``make mismatch SEEDS=20`` (the transfer and offset benches over 20
+       samples) and ``make null`` on the worst halving sample were not run
+       on the present design.
+   * - model fault
+     - The planted fault B+ 3 % small runs only with ``--release``. INL
+       misses at tt and ss_cold and DNL at every corner on the clean
+       design, so no model row passes for the fault to turn (Section 10).
 
-9. Plots
---------
+The faults below were found in the benches and are not mended yet.
 
-``make datasheet`` writes ``transfer.png`` and ``noise.png`` in this folder
-from a finished sign-off record (``build/signoff`` by default, another
-run's folder as ``RECORD``). It reads the rows from ``values.csv`` and the
-nine codes and the noise events from each bench's own log in the same
-record. The plots here show R3.
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Fault
+     - Effect
+   * - comparator bench step
+     - In the comparator's own bench (outside CI) one bisection step at
+       ss_hot stops with "timestep too small" at node ``iref``, and the
+       bisection carries on with a stale decision (trim step 16 reads
+       3.778 mV against 3.784 mV with a 0.1 ns largest step). The model's
+       copy of that bench runs with the 0.1 ns step.
+   * - halving node read
+     - The halving bench reads the summing-node error 1 ns before each
+       dump phase ends, so the step that the dump switches leave when they
+       open is not in its node error. The model's block run sees it (about
+       -130 uV on each adding dump on the tt mismatch sample 3).
+   * - ngspice log order
+     - ``esphal/ngspice.py`` writes ngspice's standard output and then
+       its standard error into the run's log, so an error line stands at
+       the end of the log, away from the step where it happened.
+
+12. Plots
+---------
+
+``make datasheet`` writes ``transfer.png``, ``noise.png`` and
+``linearity.png`` in this folder from a finished sign-off record
+(``build/signoff`` by default, another run's folder as ``RECORD``, and
+the run's name as ``RUN``). It reads the rows from ``values.csv``, the
+nine codes and the noise events from each bench's own log, and the
+model's ramps (``nominal.inputs`` and ``nominal.codes``, and
+``sampleN.inputs`` and ``sampleN.codes`` at tt) from the model bench's run
+folder at the corners of the worst DNL and INL.
+
+R6 had not ended when this datasheet was written. ``transfer.png`` and
+``noise.png`` here show R3, and ``linearity.png`` shows M1, whose five
+corners ran as separate records and were joined into one for the plot.
+Once R6 has ended, ``make datasheet RECORD=<its build/signoff> RUN=R6``
+replaces all three. ``model_dnl.png`` and ``model_inl.png`` are written
+by ``make model`` from a run of its own.
