@@ -68,9 +68,9 @@ xdut vdd vss ibias vrefp_in vrefn_in vcm_in clk clk_d sample_d rst_n trim_mode p
 *=======================================================================
 * Run
 *=======================================================================
-* Settling within 1 % needs no more than reltol 1e-3, which halves the
-* run's CPU time against the conversions' 1e-4.
-.options method=gear reltol=1e-3 rshunt=1e12 xtrtol=7 klu
+* At reltol 1e-3 the tt run stopped on too small a timestep at vrefp_in
+* with the 2.4 pF bus, so the bench keeps 1e-4.
+.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7 klu
 
 .control
 save v(vdd) v(xdut.ib_int) v(xdut.vrefp) v(xdut.vrefn) v(xdut.vcm)

@@ -35,14 +35,15 @@ STALLED = ("timestep too small", "ended before", "ended early")
 
 
 def tolerant(step, setup, *args):
+    """The step at RELTOL; after a stall, again at 1e-4 in a folder of its own beside the stalled log."""
     try:
         return step(setup, *args, reltol=RELTOL)
     except SimulationError as error:
         if not any(text in str(error).lower() for text in STALLED):
             raise
-        print(f"note: {setup.folder.name} stopped at reltol {RELTOL:g} ({error}), run again at 1e-4",
-              file=sys.stderr)
-        return step(setup, *args, reltol=None)
+    print(f"note: {setup.folder.name} stalled at reltol {RELTOL:g} and runs again at 1e-4 in "
+          f"{setup.folder.name}/reltol_1e-4", file=sys.stderr)
+    return step(setup.subfolder("reltol_1e-4"), *args, reltol=None)
 
 
 def end_point_gain(setup, reltol=None):

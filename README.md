@@ -21,52 +21,66 @@ column's reference pair only once per conversion.
 
 ### 1.1 Column
 
-The table gives the state of each row of the specification. Every figure
-in it comes from the schematic (transistor-level netlists of the xschem
-cells, with junction areas and estimated wire loads); the model is not
-built yet. Run R3 is `.ci/run` in a clean clone of commit 515c099 with an
-empty HOME, started on 2026-12-20 at 19:19 on this machine with no other
-simulation running. The table gives the worst value over the row's corners
-or samples. Run R4 is `signoff sim` of the ota bench alone at every
-corner on commit 463fd2a, after a fix of that bench's operating point
-(design failures, entry 24); R3 had read 73.6 dB at ss_cold there.
+The table gives the state of each row of the specification. The
+transistor figures come from the schematic (transistor-level netlists of
+the xschem cells, with junction areas and estimated wire loads), and the
+DNL, INL and model-agreement figures from the real-number model with its
+parameters taken from the schematic in the same run. Run R6 is `.ci/run`
+in a clean clone of commit 48ee869 with an empty HOME, started on
+2026-12-21 at 01:49 on this machine with no other simulation running; it
+ended in 6018 s. The table gives the worst value over the row's corners
+or samples. Two of R6's runs gave no figure, and the code was changed
+after it for both (Section 5): the start-up bench at tt and the transfer
+bench at ff_cold and ff_hot, where the figures below were printed by the
+bench but not taken by sign-off.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 2 LSB (16 reads 18, 512 reads 514, 768 reads 770) | tt | R3 | not met |
-| Transfer error, every corner | at most 2 LSB | 47 LSB | ss_cold (7 ss_hot, 2 at tt, ff_cold and ff_hot) | R3 | not met |
-| Model agreement | at most 1 LSB | model not built | | | not built |
-| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R4 | met |
-| OTA phase margin | at least 60 deg | 59.82 deg | ff_hot, unity-gain sampling network | R3 | not met |
-| CMFB phase margin | at least 45 deg | 71.35 deg | ss_cold | R3 | met |
-| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R3 | met |
-| Halving ratio | at most 0.1 % | 0.446 % | tt, sample 19 (all 20 samples 0.23 to 0.45 %) | R3 | not met |
+| Transfer error, typical | at most 0.75 LSB | 2 LSB (16 reads 18; 256, 512 and 768 two codes high) | tt | R6 | not met |
+| Transfer error, every corner | at most 2 LSB | 47 LSB | ss_cold (7 ss_hot, 3 ff_cold, 2 tt and ff_hot) | R6 | not met |
+| Model agreement | at most 1 LSB | 116 LSB | ss_cold (16 ss_hot, 3 tt, 2 ff_cold and ff_hot), model | R6 | not met |
+| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R6 | met |
+| OTA phase margin | at least 60 deg | 59.82 deg | ff_hot, unity-gain sampling network | R6 | not met |
+| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R6 | met |
+| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R6 | met |
+| Halving ratio | at most 0.1 % | 0.4465 % | tt, sample 19 (all 20 samples 0.23 to 0.45 %) | R6 | not met |
 | Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
-| Buffer phase margin | at least 45 deg | 45.72 deg | ff_cold | R3 | met |
-| Start-up | at most 5 us | 1.286 us | every corner (1.285 to 1.286 us) | R3 | met |
-| DNL, INL | 0.9 and 1.5 LSB | model not built | | | not built |
-| Noise at 80 C | at most 1 LSB | 1.73 LSB | ff_hot (1.51 to 1.73 over the three 80 C corners), an estimate from .noise | R3 | not met |
-| Power | at most 1.1 mW | 0.919 mW | tt | R3 | met |
-| Sequencer bench and flow | 0 failures, no violation, slack of 0 or more | not built | | | not built |
+| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R6 | met |
+| Start-up | at most 5 us | 1.285 us at ss_cold and ss_hot; tt stopped at reltol 1e-3 | | R6 | no figure at tt in R6 |
+| DNL | at most 0.9 LSB | 1.93 LSB | tt, mismatch sample 3 (1.0, a missing code at 512, at every corner), model | R6 | not met |
+| INL | at most 1.5 LSB | 2.69 LSB | tt, sample 3 (2.64 ss_cold, 1.35 ss_hot, 1.04 ff_hot, 0.85 ff_cold), model | R6 | not met |
+| Noise at 80 C | at most 1 LSB | 1.73 LSB | ff_hot (1.51 to 1.73 over the three 80 C corners), an estimate from .noise | R6 | not met |
+| Power | at most 1.1 mW | 0.919 mW, and 0.032 mW estimated for the sequencer | tt | R6 | met |
+| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R6 | met |
+| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R6 | met |
+| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R6 | met |
 
-The slow corners improved most: the switches that pass the common mode
-were too weak at 1.08 V, and after widening them the end-point gain at
-ss_cold reads 0.977 (0.894 in run R2) and the worst corner error fell from
-177 to 47 LSB, which is still far outside the row. The halving ratio
-carries a systematic error of about +0.24 % a step in every sample, and
-the summing-node error of samples 2 to 5 reads 136 to 153 uV. The design
-failures document gives the causes found so far and the attempts on each
-row, and the corner records give the crossed corners (run X2), where the
-same two rows, the OTA phase margin and the halving ratio, fail. Only a `SIGNOFF PASS` from `signoff run` signs the design off; a run
-that ends in `SIGNOFF OPEN` has every miss listed in `signoff/pending`,
-with its reason.
+The sequencer's power is OpenSTA's estimate at the typical corner with its
+default input activity, not a simulation. The flow's violation count
+leaves out the 15 density and coverage rules of the kit's KLayout deck,
+which hold for a whole chip after metal fill and cannot be met by a
+135 um block alone; the bench prints them as `density_rules_open`.
+
+The model carries the halving error into every code: A keeps 0.18 to
+0.48 % more than half at each share, which leaves a missing code at 512 at
+every corner. A run of the halving bench with the share switch at half
+width read 0.189 % where the full switch reads 0.267 %, so most of that
+error is the share switch's channel charge (design failures, entry 26).
+The slow corners still settle the first dumps short (512 reads 473 at
+ss_cold), and the model, whose parameters come from one conversion, does
+not follow that error across the codes there. The design failures
+document gives the causes found so far and the attempts on each row, and
+the corner records give the crossed corners (run X2), where the OTA phase
+margin and the halving ratio fail. Only a `SIGNOFF PASS` from `signoff
+run` signs the design off; a run that ends in `SIGNOFF OPEN` has every
+miss listed in `signoff/pending`, with its reason.
 
 ### 1.2 Drawn integrator
 
 The integrator is drawn in Magic from the kit's own device generators
 (`layout/integrator.tcl`) and signed off in its own configuration,
 `signoff/integrator.toml`, whose one row is the OTA's DC gain on the
-extracted netlist. In run R3 that configuration ended in `SIGNOFF PASS`:
+extracted netlist. In runs R3 and R6 that configuration ended in `SIGNOFF PASS`:
 the kit's DRC deck is clean, netgen matches the layout to the schematic
 (without its estimated wire loads), and the planted layout fault (one of
 A's dummies left out) is caught by LVS. The column benches still simulate
@@ -76,9 +90,9 @@ The following table gives the drawn block's figures.
 
 | Figure | Value | Run |
 |---|---|---|
-| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold, 98.68 ff_cold) | R3 |
-| Size | 350.2 um by 840.4 um (0.294 mm2) | R3 |
-| Extracted wiring capacitance | 5.78 pF in all | R3 |
+| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold, 98.68 ff_cold) | R3 and R6 |
+| Size | 350.2 um by 840.4 um (0.294 mm2) | R3 and R6 |
+| Extracted wiring capacitance | 5.78 pF in all | R3 and R6 |
 | A and B top-plate parasitics | 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half), matched within 0.16 fF | `make extract` at 515c099 |
 
 The capacitors are unit `cap_cmim` cells in common-centroid arrays with a
@@ -164,34 +178,43 @@ The layout follows one block per folder level.
 
 ## 5. Run time
 
-The repaired column simulates at 130 to 160 s of one thread per
-simulated microsecond at tt, about three times the first cut, because each
-of the three repairs of the first review slowed the transient on its own
-(the design failures document, entry 17). Run R3 took 91 minutes
-(5442 s) in all on 8 cores with no other simulation on the machine, where
-45 minutes are aimed at for the schematic. Both configurations ran side
-by side; the drawn integrator's finished within its first 15 minutes.
-The CPU time of each bench, summed over its ngspice processes by a
-monitor that sampled every 10 s (so the short AC runs are under-counted),
-was as follows.
+The column simulates at 130 to 160 s of one thread per simulated
+microsecond at tt and reltol 1e-4. The transfer bench's conversions run at
+reltol 1e-3, which about halves their CPU time with the same codes at tt
+in a tolerance study (design failures, entry 25); a conversion transient
+that stalls at 1e-3 is run again at 1e-4 in a folder of its own. Run R6
+took 100 minutes (6018 s) on 8 cores with no other simulation on the
+machine, against the 120 minutes that CI allows and the 30 aimed at. Both
+configurations ran side by side; the drawn integrator's ended after about
+40 minutes. The CPU time of each bench in R6, summed over its ngspice
+processes by a monitor that sampled every 10 s (so the short AC and
+digital runs are under-counted), was as follows.
 
 | Bench | CPU time (minutes) |
 |---|---|
-| transfer | 414.5 |
-| halving | 131.0 |
-| start-up | 64.9 |
-| ota | 36.3 |
-| ota on the drawn integrator | 20.9 |
-| power | 7.4 |
-| noise | 6.9 |
-| buffer | 0.2 |
-| all | 682.0 |
+| transfer (with the model's block runs) | 377.9 |
+| halving | 143.7 |
+| model | 86.9 |
+| ota | 53.6 |
+| start-up | 36.4 |
+| ota on the drawn integrator | 26.6 |
+| noise | 9.1 |
+| power | 8.8 |
+| buffer | under 0.1 |
+| logic and flow | about 3 (178 s for the flow, measured alone) |
+| all | 744 |
 
-The transfer bench sets the wall time: its trim (six conversions at 27 C)
-and its three centre transients form a chain of about 17 us of transient
-at every corner, and the five corners run side by side, so the ss_cold
-chain ends last. The offset bench runs outside CI (`make mismatch`) for
-the same reason. R3 ended in `SIGNOFF FAIL` on the column only because the
-OTA gain row failed at ss_cold without a pending row. That reading came
-from an unsettled operating point of the ota bench, which was fixed after
-R3 and rerun at every corner (R4), but the whole CI was not run again.
+R6 ended in `SIGNOFF FAIL` on the column for two causes that were mended
+after it and not run again in a whole CI. At ff_cold and ff_hot the
+transfer bench's centre transients stalled at reltol 1e-3 (at node clk
+and at vrefp_in) and were run again at 1e-4, which cost about 60 CPU
+minutes; the bench's note quoted ngspice's error line, so sign-off took
+no figure from those corners. The note now says only that the transient
+was run again, and the stalled log stays in place. The start-up bench,
+moved to reltol 1e-3 after a study at tt and ff_hot, stopped on too small
+a timestep at vrefp_in at tt with the 2.4 pF bus, and runs at 1e-4 again;
+that adds about 30 CPU minutes, so the next CI should take about
+104 minutes. A first attempt at R6 (R5, commit 18d25a4) was stopped after
+the drawn integrator's gain bench passed its 20 minutes at ff_cold beside
+the loaded column; every bench's time-out was then raised for a machine
+that runs about twenty simulations at once.
