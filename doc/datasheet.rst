@@ -373,12 +373,12 @@ model, or the sequencer's RTL and routed netlist.
      - Netlist
    * - R6
      - ``.ci/run`` in a clean clone of commit 48ee869 with an empty HOME,
-       both configurations, started on 2026-12-21 at 01:49 UTC. Its
-       circuits, benches and limits are those of commit 18d25a4, with
-       longer bench time-outs.
-     - extracted integrator, and the column's ota bench on the schematic
-       (the rest of the column's configuration was still running when
-       this datasheet was written)
+       both configurations, started on 2026-12-21 at 01:49 UTC on this
+       machine. It ended after 6018 s with exit 1. Its circuits, benches
+       and limits are those of commit 18d25a4, with longer bench
+       time-outs.
+     - schematic column, model with schematic block parameters, RTL,
+       routed sequencer, extracted integrator
    * - R3
      - ``.ci/run`` in a clean clone of commit 515c099 with an empty HOME,
        started on 2026-12-20 at 19:19, both configurations
@@ -395,10 +395,6 @@ model, or the sequencer's RTL and routed netlist.
        (commit c1869ec, 160 codes of margin on the ramp) came after all
        five.
      - model, schematic block parameters
-   * - L1
-     - ``signoff sim`` of the logic and flow benches, 2026-12-20 at 23:40,
-       before the later changes of the column model (commit 03508d4)
-     - RTL, routed sequencer
    * - F1
      - sign-off's faults run of ``integrator_b_small`` (the inl row
        alone), 2026-12-21 at 01:11, on the model's branch before R6
@@ -411,13 +407,20 @@ model, or the sequencer's RTL and routed netlist.
        since)
      - extracted integrator
 
-In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``.
-The column's configuration had not ended when this datasheet was written.
-Its ota bench had printed all five corners, so the four OTA rows are from
-R6, and the other rows carry the latest figures printed before R6, each
-with its run.
-R3 ran the transfer and start-up benches at reltol 1e-4, and R6 runs them
-at 1e-3 (Section 4.3).
+In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``
+and the column's in ``SIGNOFF FAIL``. Two of the column's benches gave
+sign-off no figure at some corners. The start-up bench stopped on too
+small a timestep at node vrefp_in at tt, where it ran at reltol 1e-3.
+The bench has run at 1e-4 again since R6. At ff_cold and ff_hot the
+transfer bench ran its stalled conversions again at 1e-4 and printed its
+codes, but its note quoted ngspice's error line, and sign-off took no
+transfer_error or model_agreement figure from those corners. The note
+was changed after R6. The figures below are R6's wherever R6 printed
+them, including the codes that the transfer bench printed at ff_cold and
+ff_hot. The start-up figure at tt, the fault run of ``integrator_b_small``,
+the crossed corners and the plots come from the earlier runs named with
+them. R3 ran the transfer and start-up benches at reltol 1e-4, and R6
+ran them at 1e-3 (Section 4.3).
 
 4.2 Specification rows
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -443,22 +446,22 @@ printed and gate nothing.
      - 2 LSB
      - tt
      - schematic
-     - R3
+     - R6
      - not met
    * - transfer_error
      - 2 LSB max
      - 47 LSB
      - ss_cold
      - schematic
-     - R3
-     - not met
+     - R6
+     - not met, no figure taken at ff_cold and ff_hot
    * - model_agreement
      - 1 LSB max
-     - no figure yet
-     -
+     - 116 LSB
+     - ss_cold
      - model
-     -
-     - not printed yet
+     - R6
+     - not met, no figure taken at ff_cold and ff_hot
    * - ota_dc_gain
      - 80 dB min
      - 90.02 dB
@@ -496,10 +499,10 @@ printed and gate nothing.
      - met
    * - halving_ratio
      - 0.1 % max
-     - 0.446 %
+     - 0.4465 %
      - tt, sample 19 of 20
      - schematic
-     - R3
+     - R6
      - not met
    * - residual_offset
      - 1.5 LSB max
@@ -513,84 +516,84 @@ printed and gate nothing.
      - 46.53 deg
      - ff_cold
      - schematic
-     - B1
+     - R6
      - met
    * - startup
      - 5 us max
-     - 1.286 us
-     - tt
+     - 1.411 us
+     - ff_cold
      - schematic
-     - R3
-     - met
+     - R6
+     - met at four corners, no figure at tt
    * - dnl
      - 0.9 LSB max
      - 1.93 LSB
      - tt, sample 3
      - model
-     - M1
+     - R6
      - not met
    * - inl
      - 1.5 LSB max
      - 2.69 LSB
      - tt, sample 3
      - model
-     - M1
+     - R6
      - not met
    * - inl_stretch
      - 1 LSB max
      - 2.69 LSB
      - tt, sample 3
      - model
-     - M1
+     - R6
      - stretch, not reached
    * - noise
      - 1 LSB max
      - 1.73 LSB
      - ff_hot, 80 C
      - schematic, .noise estimate
-     - R3
+     - R6
      - not met
    * - noise_stretch
      - 0.8 LSB max
      - 1.73 LSB
      - ff_hot, 80 C
      - schematic, .noise estimate
-     - R3
+     - R6
      - stretch, not reached
    * - power
      - 1.1 mW max
      - 0.919 mW
      - tt
      - schematic
-     - R3
+     - R6
      - met
    * - logic_bench
      - 0 failures
      - 0
      -
      - RTL
-     - L1
+     - R6
      - met
    * - flow_violations
      - 0
      - 0
      -
      - routed
-     - L1
+     - R6
      - met
    * - flow_setup_slack
      - 0 ns min
      - 36.11 ns
      - slow
      - routed
-     - L1
+     - R6
      - met
    * - flow_hold_slack
      - 0 ns min
      - 0.185 ns
      - fast
      - routed
-     - L1
+     - R6
      - met
 
 The noise figures are estimates from .noise of each event's network,
@@ -601,9 +604,13 @@ corners, and its violations do not include the 15 density and coverage
 rules of the kit's DRC deck (Section 8). The ranges behind the worst
 figures are 90.02 to 98.57 dB for the OTA gain, 0.228 to 0.446 % for the
 halving ratio over 20 samples, 46.53 to 59.99 deg for the buffer, 1.285
-to 1.286 us for start-up, 0.85 to 2.69 LSB for INL, and 1.51 to
-1.73 LSB for noise over the three 80 C corners. R3 ended in
-``SIGNOFF FAIL`` on the column for one row without a pending entry, the
+to 1.411 us for start-up over ss_cold, ss_hot, ff_hot and ff_cold, 0.85
+to 2.69 LSB for INL, and 1.51 to 1.73 LSB for noise over the three 80 C
+corners. The transfer bench printed 2 LSB at tt, 7 at ss_hot, 3 at
+ff_cold and 2 at ff_hot, and the model differed from it by 3, 16, 2 and
+2 LSB there. At tt the start-up bench gave no figure in R6, and it read
+1.286 us there in R3. R3 ended in ``SIGNOFF FAIL`` on the column for
+one row without a pending entry, the
 OTA gain of 73.6 dB at ss_cold, which was read on an unsettled operating
 point of the ota bench. With that fixed, R6 reads 97.84 dB there.
 
@@ -620,9 +627,10 @@ at tt moved by one (16 read 17 at 1e-3 and 18 at 1e-4), so a code that
 sits near a code edge carries an uncertainty of one code. The model
 converts the same nine inputs with the same trim setting, and the largest
 difference between its codes and the transistors' is the model_agreement
-row. R6 had not printed its codes when this datasheet was written. The
-codes of R3, with the trim setting and the end-point gain, are given
-below.
+row. The codes of R6, with the trim setting and the end-point gain, are
+given below. At ff_cold and ff_hot they were printed by the bench after
+the stalled conversions had run again at 1e-4, but sign-off took no
+figure there (Section 4.1).
 
 .. list-table::
    :header-rows: 1
@@ -638,14 +646,14 @@ below.
      - 6
      - 5
      - 5
-     - 8
-     - 8
+     - 9
+     - 9
    * - gain G
-     - 0.983864
-     - 0.982435
-     - 0.977425
-     - 0.980845
-     - 0.984681
+     - 0.983804
+     - 0.982467
+     - 0.977447
+     - 0.980667
+     - 0.983686
    * - 16
      - 18
      - 18
@@ -657,59 +665,66 @@ below.
      - 136
      - 136
      - 136
-     - 135
+     - 136
    * - 256
-     - 257
      - 258
      - 258
-     - 257
+     - 258
+     - 259
      - 257
    * - 384
      - 385
-     - 383
+     - 382
      - 378
      - 385
-     - 384
+     - 385
    * - 512
      - 514
      - 506
      - 473
      - 514
-     - 513
+     - 514
    * - 640
      - 641
      - 633
      - 593
-     - 640
-     - 639
+     - 641
+     - 641
    * - 768
      - 770
      - 765
      - 758
      - 770
-     - 768
+     - 770
    * - 888
      - 889
      - 889
-     - 887
+     - 886
      - 889
-     - 888
+     - 889
    * - 1008
      - 1008
      - 1008
      - 1005
-     - 1007
-     - 1006
+     - 1008
+     - 1008
    * - error
      - 2 LSB
      - 7 LSB
      - 47 LSB
+     - 3 LSB
+     - 2 LSB
+   * - model difference
+     - 3 LSB
+     - 16 LSB
+     - 116 LSB
      - 2 LSB
      - 2 LSB
 
 .. figure:: transfer.png
 
    Nine-point transfer and code error at the five corners, R3, schematic.
+   R6's codes are in the table above.
    The error axis is linear within 2 LSB and logarithmic beyond.
 
 4.4 Crossed corners
@@ -780,9 +795,8 @@ comes from the noise bench's .noise at the same corner. The model then converts 
 code, and the row's figure is the worst run at the corner. The
 comparator's offset moves every transition alike, so it is left out of
 DNL and INL. INL is end-point INL. The block parameters and the model's
-figures of M1 are given below, because R6 had not printed its model
-bench when this datasheet was written. The samples at tt share the
-nominal run's CDS gain.
+figures of R6 are given below. The samples at tt share the nominal run's
+CDS gain.
 
 .. list-table::
    :header-rows: 1
@@ -823,7 +837,7 @@ nominal run's CDS gain.
      - 61.6
      - 0.846
      - 1.00
-     - 2.65
+     - 2.64
    * - ff_cold
      - 0.219
      - 96.4
@@ -850,7 +864,8 @@ short at the slow corners, the cause of the transfer row's miss there.
 
    DNL and end-point INL over every code at the worst corner of each row
    (tt, mismatch sample 3, for both), M1, model with block parameters from
-   the schematic. The limits are dashed and the INL stretch limit dotted.
+   the schematic. R6 printed the same DNL and INL there. The limits are
+   dashed and the INL stretch limit dotted.
 
 6. Power
 --------
@@ -864,8 +879,7 @@ The sequencer is digital and runs in cosimulation, so its share is an
 estimate by OpenSTA on the routed netlist at the typical corner with the
 tool's default switching activity, and is not part of the row's figure.
 The record holds the total only, so the split below is the budget, set
-beside the figures that were printed. R6 had not printed its power bench
-when this datasheet was written.
+beside the figures that R6 printed.
 
 .. list-table::
    :header-rows: 1
@@ -892,11 +906,11 @@ when this datasheet was written.
      -
    * - total of the power bench
      - 0.87 mW
-     - 0.919 mW (power bench, tt, schematic, R3), against 1.1 mW
+     - 0.919 mW (power bench, tt, schematic, R6), against 1.1 mW
    * - sequencer
      - 0.02 mW
      - 32.2 uW (estimate by OpenSTA, routed netlist, typical corner,
-       default activity, L1), not in the row's figure
+       default activity, R6), not in the row's figure
 
 The sequencer's estimate is above its budget of 0.02 mW. It still leaves
 the total well within the row, but it depends on the activity that
@@ -911,8 +925,7 @@ bench takes every sampling, sharing and dump event from the .noise of the
 network that it freezes, integrated over the whole band, and weights each
 by its gain to the last comparison for every code. The figure is the
 worst code, and it is an estimate. The rms that each event freezes, both
-halves together, was printed as follows in R3, because R6 had not
-printed its noise bench when this datasheet was written.
+halves together, was printed as follows in R6.
 
 .. list-table::
    :header-rows: 1
@@ -994,15 +1007,16 @@ The CDS event dominates. It is the common-mode noise of the summing nodes
 in unity gain, which both CDS samples take, and the other events sum to
 about 1.2 LSB at the worst code on their own. The model of Section 5
 converts 400 times at code 341 with the noise of every event taken from
-.noise at its corner. Its code spread in M1 is 1.53 LSB rms at ss_hot
-and 1.67 at ff_hot, both at 80 C, and 1.46 at tt, which the model bench
+.noise at its corner. Its code spread in R6 is 1.54 LSB rms at ss_hot
+and 1.66 at ff_hot, both at 80 C, and 1.46 at tt, which the model bench
 runs at 27 C. The model's figure is printed for comparison and judges no
 row.
 
 .. figure:: noise.png
 
    Input-referred noise at the three 80 C corners and the rms of each
-   event before its weight, R3, schematic, an estimate from .noise.
+   event before its weight, R3, schematic, an estimate from .noise. R6
+   printed the same figures.
 
 8. Sequencer
 ------------
@@ -1014,15 +1028,14 @@ the enables during reset, and every code against the model's own code
 and the strobes. The reset test fails on any unknown output. It then goes through the kit's
 stock OpenROAD flow at 8 MHz (``flow/``), placed and routed with the slow
 and fast Liberty corners together and a derate of 5 % (0.95 early,
-1.05 late). R6 had not printed these benches when this datasheet was
-written. The figures of L1 are given below.
+1.05 late). The figures of R6 are given below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 25 25
 
    * - Figure
-     - L1
+     - R6
      - Row
    * - sequencer testbench, checks and failures
      - 81826 checks, 0 failures
@@ -1070,8 +1083,8 @@ than a pixel pitch. The reference bus of the macro (``spice/macro.sp``)
 and of the buffer bench follows that pitch. Its 32 columns make 11.2 mm
 of bus, so each reference carries 2.4 pF of wiring at 0.21 fF/um, where
 150 fF stood for a 20 um pitch before. The buffer's worst phase margin
-went from 45.72 deg (R3) to 46.53 deg (B1) with it. The drawn block's figures are
-given below.
+went from 45.72 deg (R3) to 46.53 deg (B1, and the same in R6) with it.
+The drawn block's figures are given below.
 
 .. list-table::
    :header-rows: 1
@@ -1133,12 +1146,13 @@ them are listed below.
      - the reference buffer's output capacitor drawn at a tenth of its
        side (18.25 um for 182.5 um)
      - buffer_phase_margin row
-     - not run yet. In R3 it took the margin to -51.96 deg at ff_cold.
+     - caught, -41.54 deg at ff_cold (-3.61 deg at best over the five
+       corners)
    * - ``first_dump_sign``
      - the sequencer counts the dump cycles from cycle 2, so the first dump
        follows the comparator latch as well as being forced to subtract
      - logic_bench row
-     - not run yet
+     - caught, 7213 failures
    * - ``integrator_dummy_left_out``
      - one of A's dummies (``d_ap2``) left out of the drawn integrator, so
        A's top plate in the p half carries one dummy instead of two
@@ -1170,43 +1184,44 @@ reason, and the design failures document gives the attempts.
    * - Row
      - Reason
    * - transfer_error_typ
-     - 2 LSB in R3. After the trim and the end-point gain, 16, 512 and 768
+     - 2 LSB in R6. After the trim and the end-point gain, 16, 512 and 768
        read two codes high and four more centres one high. The previous
        cut read 2 LSB with a bow the other way, and the first cut 1 LSB.
    * - transfer_error
-     - 47 LSB at ss_cold and 7 LSB at ss_hot in R3. The first dumps
-       still settle short at the slow corners, although widening the
-       common-mode switches raised the end-point gain at ss_cold from
-       0.894 to 0.977.
+     - 47 LSB at ss_cold and 7 LSB at ss_hot in R6. The bench printed 3
+       and 2 LSB at ff_cold and ff_hot, but sign-off took no figure there
+       (Section 4.1). The first dumps still settle short at the slow
+       corners, although widening the common-mode switches raised the
+       end-point gain at ss_cold from 0.894 to 0.977.
    * - ota_phase_margin
-     - 59.82 deg at ff_hot in R6 (as in R3), in the unity-gain sampling
-       network, and 60.74 deg or more at the other corners. The row read 60.96 deg
-       before the CMFB sense capacitors were enlarged for noise.
+     - 59.82 deg at ff_hot in R6, in the unity-gain sampling network,
+       and 60.74 deg or more at the other corners. The row read
+       60.96 deg before the CMFB sense capacitors were enlarged for noise.
    * - halving_ratio
-     - 0.446 % in R3 on sample 19, and 0.228 % or more on every sample.
+     - 0.4465 % in R6 on sample 19, and 0.228 % or more on every sample.
        A systematic ratio error of about +0.24 % a step remains with A
        and B balanced in switch width. About 0.16 % of it scales with the
        share switch's width, as its channel charge does, because a
        floating bottom plate still passes part of the charge that the top
        plate takes. The summing-node error reaches 153 uV against the
-       11 uV budget (samples 2 to 5, R3).
+       11 uV budget (samples 2 to 5, R6).
    * - residual_offset
      - The offset bench reads the residual in volts but runs outside CI
        (``make mismatch``), because its eight samples of five steered
        transients need more CPU time than CI leaves beside the transfer
        bench. It has not been run on the present design.
    * - noise
-     - 1.73 LSB at ff_hot in R3, an estimate from .noise. The
+     - 1.73 LSB at ff_hot in R6, an estimate from .noise. The
        common-mode noise of the CDS samples dominates. Larger CMFB sense
        capacitors took that event from 1.05 to 0.64 mV, and the other
        events alone give about 1.2 LSB at the worst code.
    * - dnl
-     - 1.0 LSB at every corner and 1.93 LSB on sample 3 at tt in M1. A
+     - 1.0 LSB at every corner and 1.93 LSB on sample 3 at tt in R6. A
        keeps 0.18 to 0.48 % more than half at every share (the halving
        row), which the model carries into the MSB transition as a missing
        code at 512.
    * - inl
-     - 2.69 LSB on sample 3 at tt and 2.65 LSB at ss_cold in M1. The causes
+     - 2.69 LSB on sample 3 at tt and 2.64 LSB at ss_cold in R6. The causes
        are the halving error, and at ss_cold the low OTA gain fitted
        from the dumps and the CDS gain that the slow-corner settling of
        the transfer row leaves.
@@ -1271,9 +1286,10 @@ model's ramps (``nominal.inputs`` and ``nominal.codes``, and
 ``sampleN.inputs`` and ``sampleN.codes`` at tt) from the model bench's run
 folder at the corners of the worst DNL and INL.
 
-R6 had not ended when this datasheet was written. ``transfer.png`` and
-``noise.png`` here show R3, and ``linearity.png`` shows M1, whose five
-corners ran as separate records and were joined into one for the plot.
-Once R6 has ended, ``make datasheet RECORD=<its build/signoff> RUN=R6``
-replaces all three. ``model_dnl.png`` and ``model_inl.png`` are written
-by ``make model`` from a run of its own.
+``transfer.png`` and ``noise.png`` here show R3, and ``linearity.png``
+shows M1, whose five corners ran as separate records and were joined
+into one for the plot. ``make datasheet RECORD=<R6's build/signoff>
+RUN=R6`` stops with "values.csv has no transfer_error row", because
+sign-off took no transfer figure at ff_cold and ff_hot in R6 and wrote
+no such row. ``model_dnl.png`` and ``model_inl.png`` are written by
+``make model`` from a run of its own.
