@@ -411,7 +411,7 @@ In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``
 and the column's in ``SIGNOFF FAIL``. Two of the column's benches gave
 sign-off no figure at some corners. The start-up bench stopped on too
 small a timestep at node vrefp_in at tt, where it ran at reltol 1e-3.
-The bench has run at 1e-4 again since R6. At ff_cold and ff_hot the
+The bench was set back to 1e-4 after R6. At ff_cold and ff_hot the
 transfer bench ran its stalled conversions again at 1e-4 and printed its
 codes, but its note quoted ngspice's error line, and sign-off took no
 transfer_error or model_agreement figure from those corners. The note
