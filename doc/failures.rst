@@ -397,3 +397,15 @@ settle the share within 4e-4 at ss_cold. Half-size dummies driven in
 antiphase on both sides of the share switch, or bottom plates with less
 parasitic than their tops, are the next attempt on the halving row; this
 run is the fourth record on it, the first on DNL and INL.
+
+In run R6, with the reference bus at the drawn pitch (2.4 pF), the start-up
+bench stopped at tt on too small a timestep at vrefp_in at reltol 1e-3,
+so it runs at 1e-4 again. The transfer bench's centre transients stalled
+at 1e-3 at ff_cold (at vrefp_in) and ff_hot (at clk) and were run again at
+1e-4; that costs about 60 CPU minutes, and the bench's note, which quoted
+ngspice's error line, made sign-off void those two corners although the
+rerun had finished. The note now says only that the transient was run
+again, and the rerun works in a folder of its own beside the stalled log.
+Both stalls sit on bench nodes fed through a resistor with little
+capacitance (the clock's 50 Ohm, the reference inputs' 1 kOhm), which is
+where the next attempt at a tolerance that holds at every corner starts.
