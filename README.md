@@ -32,7 +32,9 @@ ended in 6018 s. The table gives the worst value over the row's corners
 or samples. Two of R6's runs gave no figure, and the code was changed
 after it for both (Section 5): the start-up bench at tt and the transfer
 bench at ff_cold and ff_hot, where the figures below were printed by the
-bench but not taken by sign-off.
+bench but not taken by sign-off. Run S1 is `signoff sim` of the start-up
+bench alone at every corner on the mended bench (commit c86aa77), after
+R6.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
@@ -46,7 +48,7 @@ bench but not taken by sign-off.
 | Halving ratio | at most 0.1 % | 0.4465 % | tt, sample 19 (all 20 samples 0.23 to 0.45 %) | R6 | not met |
 | Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
 | Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R6 | met |
-| Start-up | at most 5 us | 1.285 us at ss_cold and ss_hot; tt stopped at reltol 1e-3 | | R6 | no figure at tt in R6 |
+| Start-up | at most 5 us | 1.286 us | every corner (1.285 to 1.286 us) at reltol 1e-4; R6 ran it at 1e-3 and stopped at tt | S1 | met |
 | DNL | at most 0.9 LSB | 1.93 LSB | tt, mismatch sample 3 (1.0, a missing code at 512, at every corner), model | R6 | not met |
 | INL | at most 1.5 LSB | 2.69 LSB | tt, sample 3 (2.64 ss_cold, 1.35 ss_hot, 1.04 ff_hot, 0.85 ff_cold), model | R6 | not met |
 | Noise at 80 C | at most 1 LSB | 1.73 LSB | ff_hot (1.51 to 1.73 over the three 80 C corners), an estimate from .noise | R6 | not met |
