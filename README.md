@@ -212,7 +212,10 @@ transfer bench's centre transients stalled at reltol 1e-3 (at node clk
 and at vrefp_in) and were run again at 1e-4, which cost about 60 CPU
 minutes; the bench's note quoted ngspice's error line, so sign-off took
 no figure from those corners. The note now says only that the transient
-was run again, and the stalled log stays in place. The start-up bench,
+was run again, and the stalled log stays in place; run T1, `signoff sim`
+of the transfer bench at ff_hot after R6 (commit c86aa77), stalled and
+reran all three centre transients and sign-off took its figures (error
+2 LSB, model difference 2 LSB). The start-up bench,
 moved to reltol 1e-3 after a study at tt and ff_hot, stopped on too small
 a timestep at vrefp_in at tt with the 2.4 pF bus, and runs at 1e-4 again;
 that adds about 30 CPU minutes, so the next CI should take about
