@@ -105,22 +105,22 @@ C {lab_pin.sym} 860 100 0 0 {name=l6 lab=n2}
 C {lab_pin.sym} 740 80 0 0 {name=l7 lab=clk}
 C {lab_pin.sym} 740 120 0 0 {name=l8 lab=p1_late}
 T {phase 2 waits for phase 1's late copy} 850 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1200 100 0 0 {name=xd1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1200 100 0 0 {name=xd1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1240 100 0 0 {name=l9 lab=n1_d}
 C {lab_pin.sym} 1160 100 0 0 {name=l10 lab=n1}
-T {early-to-normal skew} 1250 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1600 100 0 0 {name=xd2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {early-to-normal skew, about 0.5 ns at tt: the bottom plates open before the share switch starts to open (a 0.2 ns skew left A 0.24 % over half)} 1250 136 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 100 0 0 {name=xd2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1640 100 0 0 {name=l11 lab=n2_d}
 C {lab_pin.sym} 1560 100 0 0 {name=l12 lab=n2}
-T {early-to-normal skew} 1650 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2000 100 0 0 {name=xg1 VDD=vdd VSS=vss prefix=sg13g2_}
+T {early-to-normal skew, as phase 1} 1650 136 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2000 100 0 0 {name=xg1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2040 100 0 0 {name=l13 lab=p1_late}
 C {lab_pin.sym} 1960 100 0 0 {name=l14 lab=n1_d}
-T {non-overlap gap} 2050 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 2400 100 0 0 {name=xg2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {non-overlap gap, about 0.5 ns at tt: the bottom plates close again only once the share switch is off} 2050 136 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2400 100 0 0 {name=xg2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2440 100 0 0 {name=l15 lab=p2_late}
 C {lab_pin.sym} 2360 100 0 0 {name=l16 lab=n2_d}
-T {non-overlap gap} 2450 136 0 0 0.12 0.12 {layer=8}
+T {non-overlap gap, as phase 1} 2450 136 0 0 0.12 0.12 {layer=8}
 C {sg13g2_stdcells/sg13g2_buf_4.sym} 2800 100 0 0 {name=xp1e VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2840 100 0 0 {name=l17 lab=p1e}
 C {lab_pin.sym} 2760 100 0 0 {name=l18 lab=n1}

@@ -37,8 +37,10 @@ The first nineteen findings came from the review passes on the plan.
      - A top-plate parasitic mismatch of 6 fF between A and B gives 0.2 %
        of ratio error against 0.1 %.
      - blocks the halving and DNL rows
-     - Identical switch sets on A and B, and bottom plates released before
-       the share switch.
+     - Identical switch sets on A and B; the bottom plates open about
+       0.5 ns before the share switch (the phase generator's skew gate),
+       and half-size dummies take back the share switch's charge (design
+       failures, entry 27).
      - halving bench over 20 samples
    * - R3
      - A transfer metric that quantises its own gain reads 0.9 LSB for a

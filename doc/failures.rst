@@ -409,3 +409,94 @@ again, and the rerun works in a folder of its own beside the stalled log.
 Both stalls sit on bench nodes fed through a resistor with little
 capacitance (the clock's 50 Ohm, the reference inputs' 1 kOhm), which is
 where the next attempt at a tolerance that holds at every corner starts.
+
+27. Bottom plates released with the share switch, not before it
+----------------------------------------------------------------
+
+The design review's fix for the halving ratio opens the bottom plates of A
+and B before the share switch, so that the share switch's charge stays off
+the capacitors. The bottom-plate switches run on the early copy of each
+phase and stay closed through both phases of a bit cycle, so they open only
+for the dead time between phases, and the early-to-normal skew was one
+small delay gate: a waveform of the nominal halving deck at tt showed the
+bottom switches opening about 0.2 ns before the share switch started to
+open and closing again before it was off. A and B were equal to within
+0.02 % while they shared, and A stepped 0.24 % above half as the share
+switch opened (B 0.47 % below it). The transfer row's offset follows from
+it: with every halving ratio 0.2 % over half, the weights of the signed
+dumps after the first sum to more than the first, so every conversion
+reads about two codes high, and the trim, which runs with A empty, cannot
+see it.
+
+Runs at tt on the nominal netlist (the halving deck, ratio error of the
+worst of the five steps):
+
+========================================================  ===========
+Change                                                    Ratio error
+========================================================  ===========
+half-size antiphase dummies on the share switch alone     0.276 %
+(sign-off simulation of the halving bench)
+the dummies and a longer non-overlap gap (one 0.5 ns      0.262 %
+delay gate), on a copy of that deck
+longer skew and gap without the dummies, on a copy        0.075 %
+longer skew and gap with the dummies, on a copy           0.078 %
+========================================================  ===========
+
+The skew sets the error, not the gap. Without the dummies each share lost
+0.25 % of A while the plates sat on VCM and the opening gave it back, two
+errors that cancel at tt only; with them each share matched within
+0.02 %. The phase generator's skew and gap gates are now the kit's 0.5 ns
+delay gates, and the dummies stay. This is the fifth record on the
+halving row.
+
+28. Pixel switches shut near 0.5 V at the slow corner
+-------------------------------------------------------
+
+The model's block runs at ss_cold read a CDS gain of 0.846 against 0.994
+at tt, and the transfer bench's codes there fell furthest below the line
+at mid-scale (512 read 473 in run R6). A waveform of the halving deck at
+ss_cold (a copy with the slow corner's header, converting 0.3 V) showed
+why: CSS's top plate, which should follow the pixel line to VSIG = 0.5 V
+during cycle 1, stood at 0.525 V when it left the line, with the line
+itself at 0.505 V. At 1.08 V and -20 C the 2u/4u transmission gate is
+nearly off near 0.5 V: the NMOS's source sits 0.5 V above its bulk and the
+PMOS's 0.58 V below its own, and body effect takes both thresholds to about
+the gate drive that is left. Its error grows towards mid-scale, where VSIG
+sits in that zone, so the end-point gain cannot remove it.
+
+On copies of that deck at ss_cold, CSS's top at the end of cycle 1 read
+0.5011 V with 8u/16u pixel switches and 0.5009 V with 16u/32u, and the
+output after the first dump rose from 12.2 to 40.5 mV. CSR's and CSS's
+pixel switches are now 8u/16u, matched so that the two samples see the
+same switch; their charge goes to the line and to a top plate whose
+bottom has already opened. This is the fourth attempt on the corner
+transfer row.
+
+29. Typical transfer after the halving and pixel-switch repairs
+------------------------------------------------------------------
+
+Two `signoff sim` runs of the transfer bench on the schematic after the
+repairs of entries 27 and 28 (run T2 at tt, run T3 at ss_cold) read:
+
+========  ============  =====  =====================================  ===========
+Corner    Trim setting  Gain   Codes read for 16, 136, 256, ... 1008  Model diff.
+========  ============  =====  =====================================  ===========
+tt        6             0.979  16, 135, 255, 383, 512, 639, 767,      1 LSB
+                               887, 1006 (error 2 LSB)
+ss_cold   5             0.976  16, 135, 257, 383, 507, 637, 768,      5 LSB
+                               887, 1004 (error 5 LSB; R6 read 47)
+========  ============  =====  =====================================  ===========
+
+The two-code offset of the earlier runs is gone with the halving error,
+and the model now follows the transistors within one code at tt. One
+code low is left at most points at tt, and two at 1008, the first
+conversion after the reset in its transient. A steered run at tt with the
+trim at 6 converted the centre of 1008 three times after the reset:
+1006 (residue -1.43 mV), then 1007 (-1.07 mV), and 16 read 16. The first
+conversion after the reset therefore reads about 0.7 LSB lower than the
+next, and a further offset of about half a code to one code is left
+after the trim, whose cause is not known yet. This
+is the fourth record on the typical transfer row; the next step is to
+find which state the reset leaves differently from a conversion (the
+null's first update, CAZ and Cu) and to run the trim's conversions under
+the same history as the centres.

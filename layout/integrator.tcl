@@ -106,8 +106,8 @@ set gates {
     s_upd2  1     1    cun        upd    cazn
     s_ug1   4     4    outp       ug     snn
     s_ug2   4     4    outn       ug     snp
-    s_rtp   2     4    csr_top    rtp    vpix
-    s_stp   2     4    css_top    stp    vpix
+    s_rtp   8     16   csr_top    rtp    vpix
+    s_stp   8     16   css_top    stp    vpix
     s_bcr   1     2    csr_bottom bcr    vcm
     s_bcs   1     2    css_bottom bcs    vcm
     s_sbs   6     4    css_bottom sbs    snp
@@ -143,6 +143,10 @@ set gates {
     h_dad2  4     8    snn        dad_b  snn
     h_dsb1  4     8    snn        dsb_b  snn
     h_dsb2  4     8    snp        dsb_b  snp
+    h_sha1  3     6    ap         shr_b  ap
+    h_shb1  3     6    bp         shr_b  bp
+    h_sha2  3     6    an         shr_b  an
+    h_shb2  3     6    bn         shr_b  bn
 }
 
 foreach {name wn wp d g s} $gates {
@@ -213,6 +217,7 @@ set rows {
     mos {s_atp1 s_dad1 s_atc1 s_dsb1}         {s_atp2 s_dad2 s_atc2 s_dsb2}
     mos {s_shr1 s_bcl1 d_ap1 d_bp d_ap2}      {s_shr2 s_bcl2 d_an1 d_bn d_an2}
     mos {s_abt1 s_abv1 s_bbv1 h_dad1 h_dsb2}  {s_abt2 s_abv2 s_bbv2 h_dad2 h_dsb1}
+    mos {h_sha1 h_shb1}                       {h_sha2 h_shb2}
     cap {D D D D D D}                         {D D D D D D}
     cap {D A B B A D}                         {D a b b a D}
     cap {D B A A B D}                         {D b a a b D}
