@@ -371,6 +371,28 @@ model, or the sequencer's RTL and routed netlist.
    * - Run
      - What was run
      - Netlist
+   * - T2, T3
+     - ``signoff sim`` of the transfer bench at tt (T2) and at ss_cold
+       (T3) on 2026-12-21 from 07:21 to 07:53, on the circuits of commit
+       15ae152 (the halving and pixel-switch repairs)
+     - schematic, model with schematic block parameters
+   * - H2
+     - ``signoff sim`` of the halving bench at tt over its 20 samples,
+       2026-12-21 from 06:35 to 08:10, on the halving repair of commit
+       15ae152 before its pixel switches were widened (they do not enter
+       A and B)
+     - schematic
+   * - O1
+     - ``signoff sim`` of the ota bench at ff_hot, 2026-12-21 at 07:54,
+       on the circuits of commit 15ae152
+     - schematic
+   * - M2
+     - ``signoff sim`` of the model bench at tt, 2026-12-21 at 06:57, on
+       the halving repair before the pixel switches were widened
+     - model, schematic block parameters
+   * - E2
+     - ``make extract`` on the layout of commit 15ae152
+     - extracted integrator
    * - R6
      - ``.ci/run`` in a clean clone of commit 48ee869 with an empty HOME,
        both configurations, started on 2026-12-21 at 01:49 UTC on this
@@ -1184,27 +1206,29 @@ reason, and the design failures document gives the attempts.
    * - Row
      - Reason
    * - transfer_error_typ
-     - 2 LSB in R6. After the trim and the end-point gain, 16, 512 and 768
-       read two codes high and four more centres one high. The previous
-       cut read 2 LSB with a bow the other way, and the first cut 1 LSB.
+     - 2 LSB at tt in T2. After the trim (setting 6) and the end-point
+       gain, 1008 reads 1006 as the first conversion after the reset and
+       six other centres read one code low. R6's offset of two codes high
+       went with the halving repair (design failures, entries 27 and 29).
    * - transfer_error
-     - 47 LSB at ss_cold and 7 LSB at ss_hot in R6. The bench printed 3
-       and 2 LSB at ff_cold and ff_hot, but sign-off took no figure there
-       (Section 4.1). The first dumps still settle short at the slow
-       corners, although widening the common-mode switches raised the
-       end-point gain at ss_cold from 0.894 to 0.977.
+     - 5 LSB at ss_cold in T3, where R6 read 47 LSB: 512 reads 507 and
+       1008 reads 1004 after the pixel switches were widened (design
+       failures, entry 28).
+   * - model_agreement
+     - 5 LSB at ss_cold in T3, and 1 LSB (met) at tt in T2. The model
+       takes its parameters from one conversion of 0.3 V and does not
+       follow the slow corner's remaining mid-scale error.
    * - ota_phase_margin
-     - 59.82 deg at ff_hot in R6, in the unity-gain sampling network,
-       and 60.74 deg or more at the other corners. The row read
-       60.96 deg before the CMFB sense capacitors were enlarged for noise.
+     - 59.45 deg at ff_hot in O1, in the unity-gain sampling network
+       (59.82 deg in R6, before the pixel switches were widened). The
+       row read 60.96 deg before the CMFB sense capacitors were enlarged
+       for noise.
    * - halving_ratio
-     - 0.4465 % in R6 on sample 19, and 0.228 % or more on every sample.
-       A systematic ratio error of about +0.24 % a step remains with A
-       and B balanced in switch width. About 0.16 % of it scales with the
-       share switch's width, as its channel charge does, because a
-       floating bottom plate still passes part of the charge that the top
-       plate takes. The summing-node error reaches 153 uV against the
-       11 uV budget (samples 2 to 5, R6).
+     - 0.183 % on sample 16 in H2, with 7 of 20 samples above 0.1 % and
+       the nominal netlist at 0.078 %. The bottom plates now open 0.5 ns
+       before the share switch and half-size dummies take back its
+       charge, which took R6's 0.4465 % down (design failures, entry 27).
+       The summing-node error reaches 179 uV against the 11 uV budget.
    * - residual_offset
      - The offset bench reads the residual in volts but runs outside CI
        (``make mismatch``), because its eight samples of five steered
@@ -1216,15 +1240,13 @@ reason, and the design failures document gives the attempts.
        capacitors took that event from 1.05 to 0.64 mV, and the other
        events alone give about 1.2 LSB at the worst code.
    * - dnl
-     - 1.0 LSB at every corner and 1.93 LSB on sample 3 at tt in R6. A
-       keeps 0.18 to 0.48 % more than half at every share (the halving
-       row), which the model carries into the MSB transition as a missing
-       code at 512.
+     - 2.58 LSB on sample 3 at tt in M2, and 0.38 LSB on the nominal
+       netlist and on sample 19. Sample 3's summing-node error (209 uV)
+       enters the model as a fitted OTA gain of 65.9 dB.
    * - inl
-     - 2.69 LSB on sample 3 at tt and 2.64 LSB at ss_cold in R6. The causes
-       are the halving error, and at ss_cold the low OTA gain fitted
-       from the dumps and the CDS gain that the slow-corner settling of
-       the transfer row leaves.
+     - 3.36 LSB on sample 3 at tt in M2, and 0.37 and 0.43 LSB on the
+       nominal netlist and sample 19: sample 3's summing-node error, as
+       for DNL.
 
 The parts below are not built or not run yet.
 

@@ -25,37 +25,33 @@ The table gives the state of each row of the specification. The
 transistor figures come from the schematic (transistor-level netlists of
 the xschem cells, with junction areas and estimated wire loads), and the
 DNL, INL and model-agreement figures from the real-number model with its
-parameters taken from the schematic in the same run. Run R6 is `.ci/run`
-in a clean clone of commit 48ee869 with an empty HOME, started on
-2026-12-21 at 01:49 on this machine with no other simulation running; it
-ended in 6018 s. The table gives the worst value over the row's corners
-or samples. Two of R6's runs gave no figure, and the code was changed
-after it for both (Section 5): the start-up bench at tt and the transfer
-bench at ff_cold and ff_hot, where the figures below were printed by the
-bench but not taken by sign-off. Run S1 is `signoff sim` of the start-up
-bench alone at every corner on the mended bench (commit c86aa77), after
-R6.
+parameters taken from the schematic in the same run. Run R7 is `.ci/run`
+in a clean clone of commit 15ae152 with an empty HOME, started on
+2026-12-21 at 08:11 on this machine with no other simulation running for
+its first 112 minutes; it ended in 6939 s with exit 0 (`SIGNOFF OPEN` on
+the column, `SIGNOFF PASS` on the drawn integrator). The table gives the
+worst value over the row's corners or samples.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 2 LSB (16 reads 18; 256, 512 and 768 two codes high) | tt | R6 | not met |
-| Transfer error, every corner | at most 2 LSB | 47 LSB | ss_cold (7 ss_hot, 3 ff_cold, 2 tt and ff_hot) | R6 | not met |
-| Model agreement | at most 1 LSB | 116 LSB | ss_cold (16 ss_hot, 3 tt, 2 ff_cold and ff_hot), model | R6 | not met |
-| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R6 | met |
-| OTA phase margin | at least 60 deg | 59.82 deg | ff_hot, unity-gain sampling network | R6 | not met |
-| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R6 | met |
-| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R6 | met |
-| Halving ratio | at most 0.1 % | 0.4465 % | tt, sample 19 (all 20 samples 0.23 to 0.45 %) | R6 | not met |
+| Transfer error, typical | at most 0.75 LSB | 2 LSB (1008 reads 1006, six centres one code low) | tt | R7 | not met |
+| Transfer error, every corner | at most 2 LSB | 5 LSB | ss_cold (3 ss_hot, 2 tt, ff_cold and ff_hot) | R7 | not met |
+| Model agreement | at most 1 LSB | 5 LSB | ss_cold (2 ss_hot and ff_hot, 1 tt and ff_cold), model | R7 | not met |
+| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R7 | met |
+| OTA phase margin | at least 60 deg | 59.45 deg | ff_hot, unity-gain sampling network (60.32 or more elsewhere) | R7 | not met |
+| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R7 | met |
+| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R7 | met |
+| Halving ratio | at most 0.1 % | 0.1832 % | tt, sample 16 (20 samples 0.021 to 0.183 %, 7 above 0.1 %) | R7 | not met |
 | Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
-| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R6 | met |
-| Start-up | at most 5 us | 1.286 us | every corner (1.285 to 1.286 us) at reltol 1e-4; R6 ran it at 1e-3 and stopped at tt | S1 | met |
-| DNL | at most 0.9 LSB | 1.93 LSB | tt, mismatch sample 3 (1.0, a missing code at 512, at every corner), model | R6 | not met |
-| INL | at most 1.5 LSB | 2.69 LSB | tt, sample 3 (2.64 ss_cold, 1.35 ss_hot, 1.04 ff_hot, 0.85 ff_cold), model | R6 | not met |
-| Noise at 80 C | at most 1 LSB | 1.73 LSB | ff_hot (1.51 to 1.73 over the three 80 C corners), an estimate from .noise | R6 | not met |
-| Power | at most 1.1 mW | 0.919 mW, and 0.032 mW estimated for the sequencer | tt | R6 | met |
-| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R6 | met |
-| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R6 | met |
-| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R6 | met |
+| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R7 | met |
+| Start-up | at most 5 us | 1.286 us | ff_hot (1.285 us elsewhere), reltol 1e-4 | R7 | met |
+| DNL | at most 0.9 LSB | 2.58 LSB | tt, mismatch sample 3 (1.19 ss_hot, 1.13 ff_cold, 0.56 ss_cold, 0.38 ff_hot, tt nominal and sample 19), model | R7 | not met |
+| INL | at most 1.5 LSB | 3.36 LSB | tt, sample 3 (0.69 or less on every other run), model | R7 | not met |
+| Noise at 80 C | at most 1 LSB | 1.71 LSB | ff_hot (1.49 to 1.71 over the three 80 C corners), an estimate from .noise | R7 | not met |
+| Power | at most 1.1 mW | 0.921 mW, and 0.032 mW estimated for the sequencer | tt | R7 | met |
+| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R7 | met |
+| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R7 | met |
+| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R7 | met |
 
 The sequencer's power is OpenSTA's estimate at the typical corner with its
 default input activity, not a simulation. The flow's violation count
@@ -63,14 +59,15 @@ leaves out the 15 density and coverage rules of the kit's KLayout deck,
 which hold for a whole chip after metal fill and cannot be met by a
 135 um block alone; the bench prints them as `density_rules_open`.
 
-The model carries the halving error into every code: A keeps 0.18 to
-0.48 % more than half at each share, which leaves a missing code at 512 at
-every corner. A run of the halving bench with the share switch at half
-width read 0.189 % where the full switch reads 0.267 %, so most of that
-error is the share switch's channel charge (design failures, entry 26).
-The slow corners still settle the first dumps short (512 reads 473 at
-ss_cold), and the model, whose parameters come from one conversion, does
-not follow that error across the codes there. The design failures
+The halving error of R6 (A kept 0.18 to 0.48 % more than half at each
+share, a missing code at 512 and two codes of offset at tt) came from the
+bottom plates, which opened only 0.2 ns before the share switch and closed
+again before it was off. The phase generator now skews them by 0.5 ns and
+the share switch has half-size dummies (design failures, entry 27). At
+ss_cold the pixel switches were nearly off near a 0.5 V signal level, and
+CSS left the line 25 mV short; they are four times wider now (entry 28).
+The typical row still misses by one to two codes low, and the first
+conversion after the reset reads lowest (entry 29). The design failures
 document gives the causes found so far and the attempts on each row, and
 the corner records give the crossed corners (run X2), where the OTA phase
 margin and the halving ratio fail. Only a `SIGNOFF PASS` from `signoff
