@@ -371,6 +371,18 @@ model, or the sequencer's RTL and routed netlist.
    * - Run
      - What was run
      - Netlist
+   * - R7
+     - ``.ci/run`` in a clean clone of commit 15ae152 with an empty HOME,
+       both configurations, started on 2026-12-21 at 08:11 UTC on this
+       machine. It ended after 6939 s with exit 0: ``SIGNOFF OPEN`` on
+       the column and ``SIGNOFF PASS`` on the drawn integrator.
+     - schematic column, model with schematic block parameters, RTL,
+       routed sequencer, extracted integrator
+   * - S3
+     - ``signoff sim`` of the start-up bench at every corner at reltol
+       1e-3 with pad capacitance on the reference inputs (commit fa83548),
+       2026-12-21 from 10:03 to 10:14
+     - schematic
    * - T2, T3
      - ``signoff sim`` of the transfer bench at tt (T2) and at ss_cold
        (T3) on 2026-12-21 from 07:21 to 07:53, on the circuits of commit
@@ -428,6 +440,18 @@ model, or the sequencer's RTL and routed netlist.
      - ``make extract`` on commit 515c099 (the layout has not changed
        since)
      - extracted integrator
+
+R7 ran after the halving repair (Section 5 and the design failures,
+entries 27 and 28). Its figures are in the README's results table and in
+Section 11; Sections 4.2 to 8 below still give R6's tables, from before
+that repair, and were not brought up to R7 in this revision. R7 read:
+transfer error 2 LSB at tt and 5 LSB at ss_cold (3 ss_hot, 2 ff_cold and
+ff_hot), model agreement 5 LSB at ss_cold (1 at tt), OTA phase margin
+59.45 deg at ff_hot, halving ratio 0.1832 % (sample 16), DNL 2.58 and INL
+3.36 LSB on sample 3 at tt (DNL 0.38 and INL 0.37 on the tt nominal
+netlist), noise 1.71 LSB, power 0.921 mW, start-up 1.285 to 1.286 us;
+the worst OTA gain, CMFB, booster and buffer margins, sequencer bench
+and flow figures equal R6's.
 
 In R6 the drawn integrator's configuration ended in ``SIGNOFF PASS``
 and the column's in ``SIGNOFF FAIL``. Two of the column's benches gave
@@ -1118,24 +1142,24 @@ The drawn block's figures are given below.
    * - DRC (the kit's deck)
      - no violation (density rules are not run on this cell, and antenna
        rules are not run)
-     - R6
+     - R7
    * - LVS (netgen, against the schematic without its wire loads)
-     - 177 devices and 69 ports match
-     - R6
+     - 185 devices and 69 ports match
+     - R7
    * - OTA DC gain, extracted, worst network
-     - 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold,
+     - 90.10 dB at ff_hot (91.74 ss_hot, 95.72 tt, 96.89 ss_cold,
        98.68 ff_cold)
-     - R6
+     - R7
    * - size
-     - 0.294 mm2 (350.2 um by 840.4 um)
-     - R6
+     - 0.306 mm2 (350.2 um by 873.1 um)
+     - R7
    * - extracted wiring capacitance
-     - 5783 fF in all
-     - R6
+     - 6018 fF in all
+     - R7
    * - A and B top-plate parasitics
-     - 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half),
-       matched within 0.16 fF
-     - E1
+     - A 117.70 and B 118.04 fF (p half), A 118.21 and B 118.67 fF
+       (n half), matched within 0.454 fF
+     - E2
    * - reference bus at the 350.2 um pitch (VREFP, VREFN, VCM)
      - 11.2 mm, 2.4 pF on each reference
      - ``spice/macro.sp``
@@ -1206,25 +1230,27 @@ reason, and the design failures document gives the attempts.
    * - Row
      - Reason
    * - transfer_error_typ
-     - 2 LSB at tt in T2. After the trim (setting 6) and the end-point
+     - 2 LSB at tt in R7 (as in T2). After the trim (setting 6) and the end-point
        gain, 1008 reads 1006 as the first conversion after the reset and
        six other centres read one code low. R6's offset of two codes high
        went with the halving repair (design failures, entries 27 and 29).
    * - transfer_error
-     - 5 LSB at ss_cold in T3, where R6 read 47 LSB: 512 reads 507 and
+     - 5 LSB at ss_cold in R7 (as in T3), 3 LSB at ss_hot and 2 LSB at
+       tt, ff_cold and ff_hot, where R6 read 47 LSB at ss_cold: 512 reads 507 and
        1008 reads 1004 after the pixel switches were widened (design
        failures, entry 28).
    * - model_agreement
-     - 5 LSB at ss_cold in T3, and 1 LSB (met) at tt in T2. The model
+     - 5 LSB at ss_cold in R7, 2 LSB at ss_hot and ff_hot, and 1 LSB
+       (met) at tt and ff_cold. The model
        takes its parameters from one conversion of 0.3 V and does not
        follow the slow corner's remaining mid-scale error.
    * - ota_phase_margin
-     - 59.45 deg at ff_hot in O1, in the unity-gain sampling network
+     - 59.45 deg at ff_hot in R7 (as in O1), in the unity-gain sampling network
        (59.82 deg in R6, before the pixel switches were widened). The
        row read 60.96 deg before the CMFB sense capacitors were enlarged
        for noise.
    * - halving_ratio
-     - 0.183 % on sample 16 in H2, with 7 of 20 samples above 0.1 % and
+     - 0.1832 % on sample 16 in R7 (0.183 % in H2), with 7 of 20 samples above 0.1 % and
        the nominal netlist at 0.078 %. The bottom plates now open 0.5 ns
        before the share switch and half-size dummies take back its
        charge, which took R6's 0.4465 % down (design failures, entry 27).
@@ -1235,16 +1261,17 @@ reason, and the design failures document gives the attempts.
        transients need more CPU time than CI leaves beside the transfer
        bench. It has not been run on the present design.
    * - noise
-     - 1.73 LSB at ff_hot in R6, an estimate from .noise. The
+     - 1.71 LSB at ff_hot in R7 (1.73 in R6), an estimate from .noise. The
        common-mode noise of the CDS samples dominates. Larger CMFB sense
        capacitors took that event from 1.05 to 0.64 mV, and the other
        events alone give about 1.2 LSB at the worst code.
    * - dnl
-     - 2.58 LSB on sample 3 at tt in M2, and 0.38 LSB on the nominal
-       netlist and on sample 19. Sample 3's summing-node error (209 uV)
+     - 2.58 LSB on sample 3 at tt in R7 (as in M2), 1.19 LSB at ss_hot and
+       1.13 LSB at ff_cold, and 0.38 LSB on the tt nominal netlist and on
+       sample 19. Sample 3's summing-node error (209 uV)
        enters the model as a fitted OTA gain of 65.9 dB.
    * - inl
-     - 3.36 LSB on sample 3 at tt in M2, and 0.37 and 0.43 LSB on the
+     - 3.36 LSB on sample 3 at tt in R7 (as in M2), and 0.37 and 0.42 LSB on the
        nominal netlist and sample 19: sample 3's summing-node error, as
        for DNL.
 
@@ -1268,9 +1295,10 @@ The parts below are not built or not run yet.
        samples) and ``make null`` on the worst halving sample were not run
        on the present design.
    * - model fault
-     - The planted fault B+ 3 % small runs only with ``--release``. INL
-       misses at tt and ss_cold and DNL at every corner on the clean
-       design, so no model row passes for the fault to turn (Section 10).
+     - The planted fault B+ 3 % small runs only with ``--release``. On
+       the clean design DNL misses at tt, ss_hot and ff_cold and INL at
+       tt (sample 3) in R7, so the model rows fail without the fault
+       (Section 10).
 
 The faults below were found in the benches and are not mended yet.
 

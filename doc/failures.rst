@@ -500,3 +500,22 @@ is the fourth record on the typical transfer row; the next step is to
 find which state the reset leaves differently from a conversion (the
 null's first update, CAZ and Cu) and to run the trim's conversions under
 the same history as the centres.
+
+30. CI near its limit after the halving repair
+-----------------------------------------------
+
+Run R7, the first whole CI after the repairs of entries 27 and 28, took
+6939 s against the 7200 s that CI allows (R6 took 6018 s). Its column
+transients ran about a quarter slower: the halving bench's 20 samples
+took 184.6 against 143.7 CPU minutes, and the transfer bench took as long
+without a rerun as R6 with 60 minutes of reruns. The likely cause, not
+measured on its own, is the four 0.5 ns delay cells of the phase
+generator, whose slow internal edges the simulator follows at every phase
+edge. The start-up bench, at reltol 1e-4 since it stalled at 1e-3 at
+vrefp_in in R6, took 79.3 CPU minutes. It now runs at 1e-3 with 1 pF on
+each reference input, a pad's capacitance, where 1 kOhm fed the node with
+almost nothing on it: run S3 read 1.285 to 1.286 us at every corner, as
+R7, in about 10.5 against 15.9 CPU minutes a corner. The next steps are a
+skew made of cells with sharper edges, timed against the share switch as
+in entry 27, and the CPU time of the model's block runs, which both the
+model bench and the transfer bench make.

@@ -79,7 +79,7 @@ miss listed in `signoff/pending`, with its reason.
 The integrator is drawn in Magic from the kit's own device generators
 (`layout/integrator.tcl`) and signed off in its own configuration,
 `signoff/integrator.toml`, whose one row is the OTA's DC gain on the
-extracted netlist. In runs R3 and R6 that configuration ended in `SIGNOFF PASS`:
+extracted netlist. In runs R3, R6 and R7 that configuration ended in `SIGNOFF PASS`:
 the kit's DRC deck is clean, netgen matches the layout to the schematic
 (without its estimated wire loads), and the planted layout fault (one of
 A's dummies left out) is caught by LVS. The column benches still simulate
@@ -89,10 +89,11 @@ The following table gives the drawn block's figures.
 
 | Figure | Value | Run |
 |---|---|---|
-| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.73 ss_hot, 95.74 tt, 96.95 ss_cold, 98.68 ff_cold) | R3 and R6 |
-| Size | 350.2 um by 840.4 um (0.294 mm2) | R3 and R6 |
-| Extracted wiring capacitance | 5.78 pF in all | R3 and R6 |
-| A and B top-plate parasitics | 111.3 and 111.1 fF (p half), 111.7 and 111.6 fF (n half), matched within 0.16 fF | `make extract` at 515c099 |
+| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.74 ss_hot, 95.72 tt, 96.89 ss_cold, 98.68 ff_cold) | R7 |
+| LVS | 185 devices and 69 ports match | R7 |
+| Size | 350.2 um by 873.1 um (0.306 mm2) | R7 |
+| Extracted wiring capacitance | 6.02 pF in all | R7 |
+| A and B top-plate parasitics | A 117.70 and B 118.04 fF (p half), A 118.21 and B 118.67 fF (n half), matched within 0.454 fF | E2, `make extract` at 15ae152 |
 
 The capacitors are unit `cap_cmim` cells in common-centroid arrays with a
 ring of dummies, the two half circuits mirror each other about a central
@@ -181,42 +182,39 @@ The column simulates at 130 to 160 s of one thread per simulated
 microsecond at tt and reltol 1e-4. The transfer bench's conversions run at
 reltol 1e-3, which about halves their CPU time with the same codes at tt
 in a tolerance study (design failures, entry 25); a conversion transient
-that stalls at 1e-3 is run again at 1e-4 in a folder of its own. Run R6
-took 100 minutes (6018 s) on 8 cores with no other simulation on the
-machine, against the 120 minutes that CI allows and the 30 aimed at. Both
+that stalls at 1e-3 is run again at 1e-4 in a folder of its own. Run R7
+took 116 minutes (6939 s) on 8 cores against the 120 minutes that CI
+allows and the 100 aimed at; for its last four minutes a `signoff sim` of
+the start-up bench (run S3, below) shared the machine. Both
 configurations ran side by side; the drawn integrator's ended after about
-40 minutes. The CPU time of each bench in R6, summed over its ngspice
+30 minutes. The CPU time of each bench in R7, summed over its ngspice
 processes by a monitor that sampled every 10 s (so the short AC and
-digital runs are under-counted), was as follows.
+digital runs are under-counted), was as follows, with R6's beside it.
 
-| Bench | CPU time (minutes) |
-|---|---|
-| transfer (with the model's block runs) | 377.9 |
-| halving | 143.7 |
-| model | 86.9 |
-| ota | 53.6 |
-| start-up | 36.4 |
-| ota on the drawn integrator | 26.6 |
-| noise | 9.1 |
-| power | 8.8 |
-| buffer | under 0.1 |
-| logic and flow | about 3 (178 s for the flow, measured alone) |
-| all | 744 |
+| Bench | R7 CPU time (minutes) | R6 |
+|---|---|---|
+| transfer (with the model's block runs) | 382.0 | 377.9, with 60 of reruns |
+| halving | 184.6 | 143.7 |
+| model | 83.1 | 86.9 |
+| start-up | 79.3 (reltol 1e-4) | 36.4 (1e-3) |
+| ota | 51.7 | 53.6 |
+| ota on the drawn integrator | 28.3 | 26.6 |
+| power | 7.6 | 8.8 |
+| noise | 5.6 | 9.1 |
+| buffer | under 0.1 | under 0.1 |
+| logic and flow | about 3 (178 s for the flow, measured alone) | about 3 |
+| all | 822 | 744 |
 
-R6 ended in `SIGNOFF FAIL` on the column for two causes that were mended
-after it and not run again in a whole CI. At ff_cold and ff_hot the
-transfer bench's centre transients stalled at reltol 1e-3 (at node clk
-and at vrefp_in) and were run again at 1e-4, which cost about 60 CPU
-minutes; the bench's note quoted ngspice's error line, so sign-off took
-no figure from those corners. The note now says only that the transient
-was run again, and the stalled log stays in place; run T1, `signoff sim`
-of the transfer bench at ff_hot after R6 (commit c86aa77), stalled and
-reran all three centre transients and sign-off took its figures (error
-2 LSB, model difference 2 LSB). The start-up bench,
-moved to reltol 1e-3 after a study at tt and ff_hot, stopped on too small
-a timestep at vrefp_in at tt with the 2.4 pF bus, and runs at 1e-4 again;
-that adds about 30 CPU minutes, so the next CI should take about
-104 minutes. A first attempt at R6 (R5, commit 18d25a4) was stopped after
-the drawn integrator's gain bench passed its 20 minutes at ff_cold beside
-the loaded column; every bench's time-out was then raised for a machine
-that runs about twenty simulations at once.
+No transient stalled at reltol 1e-3 in R7. The column transients run
+about a quarter slower than in R6 (the halving bench's 20 samples took
+184.6 against 143.7 CPU minutes, and the transfer bench as much without
+reruns as R6 with them). The likely cause, not measured on its own, is
+the phase generator's skew and gap gates, now the kit's 0.5 ns delay
+cells, whose slow internal edges the simulator follows at every phase
+edge (design failures, entry 27). After R7 the
+start-up bench went to reltol 1e-3 with 1 pF of pad capacitance on each
+reference input, where without it the tt run had stalled at vrefp_in;
+run S3, `signoff sim` of that bench at every corner (commit fa83548), read
+1.285 to 1.286 us, as R7 at 1e-4, in about 10.5 CPU minutes a corner
+against 15.9. That takes about 27 CPU minutes off, so the next CI should
+take about 112 minutes; it has not been rehearsed whole.
