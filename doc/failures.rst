@@ -501,6 +501,13 @@ find which state the reset leaves differently from a conversion (the
 null's first update, CAZ and Cu) and to run the trim's conversions under
 the same history as the centres.
 
+A second steered run at tt after R7 (trim 6, reltol 1e-3) converted the
+centre of 1008 seven times after the reset: 1006 with a residue of
+-1.43 mV, then 1007 six times with residues of -1.07, -1.05, -0.95,
+-1.01, -0.96 and -0.98 mV. The first conversion after the reset stands
+about 0.45 mV (0.9 LSB) apart, the later ones settle within a few
+conversions, and the point still reads one code low after that.
+
 30. CI near its limit after the halving repair
 -----------------------------------------------
 
