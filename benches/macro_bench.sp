@@ -32,6 +32,10 @@ vcm      cm_src    0  pwl(0 0 200n 0.45)
 rrefp    refp_src  vrefp_in  1k
 rrefn    refn_src  vrefn_in  1k
 rcm      cm_src    vcm_in    1k
+* each reference input carries a pad's 1 pF
+cpadp    vrefp_in  0         1p
+cpadn    vrefn_in  0         1p
+cpadc    vcm_in    0         1p
 
 *-- clock, reset and mode -----------------------------------------------
 * One digital oscillator makes CLK (rising at 62.5 ns + k 125 ns, through
@@ -41,6 +45,7 @@ aclock   osc       clk_d     clock
 asample  osc       sample_d  sample
 aclkout  [clk_d]   [clk_src] clock_driver
 rclk     clk_src   clk       50
+cpadk    clk       0         1p
 .model clock  d_osc(cntl_array=[-1 1] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=0
 + rise_delay=1e-12 fall_delay=1e-12)
 .model sample d_osc(cntl_array=[-1 1] freq_array=[8e6 8e6] duty_cycle=0.5 init_phase=302.4
@@ -78,4 +83,7 @@ bcode    code      0  v = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3)
 
 * KLU solves the macro's matrix about 15 % faster in a transient, and moved
 * a residue by 5 uV at tt; the .noise benches keep the default solver.
-.options method=gear reltol=1e-4 rshunt=1e12 xtrtol=7 klu
+* reltol 1e-3 halves the CPU time of a column transient. In the tolerance
+* study against 1e-4 the halving ratios moved by 0.006 % or less at tt and
+* the summing-node errors by 0.5 uV (design failures, entry 31).
+.options method=gear reltol=1e-3 rshunt=1e12 xtrtol=7 klu

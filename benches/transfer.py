@@ -5,7 +5,8 @@
 # The trim at 27 C and the end points at the corner run side by side: an
 # unquantised reading is the last threshold plus the residue, which the
 # comparator's threshold does not enter, so the end points need no trim.
-# The nine centres then run in three transients side by side.
+# The nine centres then run in three transients side by side, which pass
+# their resets beside the trim.
 
 import concurrent.futures
 import sys
@@ -14,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from esphal import measure, model
-from esphal.conversion import Column, trim_column
+from esphal.conversion import PERIOD, Column, cycle_start, trim_column
 from esphal.ngspice import Setup, SimulationError
 
 END_POINTS = [16.5, 1007.5]
@@ -26,28 +27,9 @@ GROUPS = [[1008, 16, 888], [136, 768, 256], [640, 384, 512]]
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 
-# Conversions run at reltol 1e-3, about 1.6 times as fast as the benches'
-# 1e-4, with the same codes at tt in the tolerance study (design failures,
-# entry 25). A transient that stops on too small a timestep there is run
-# again at 1e-4.
-RELTOL = 1e-3
-STALLED = ("timestep too small", "ended before", "ended early")
 
-
-def tolerant(step, setup, *args):
-    """The step at RELTOL; after a stall, again at 1e-4 in a folder of its own beside the stalled log."""
-    try:
-        return step(setup, *args, reltol=RELTOL)
-    except SimulationError as error:
-        if not any(text in str(error).lower() for text in STALLED):
-            raise
-    print(f"note: {setup.folder.name} stalled at reltol {RELTOL:g} and runs again at 1e-4 in "
-          f"{setup.folder.name}/reltol_1e-4", file=sys.stderr)
-    return step(setup.subfolder("reltol_1e-4"), *args, reltol=None)
-
-
-def end_point_gain(setup, reltol=None):
-    column = Column(setup, "ends", reltol=reltol)
+def end_point_gain(setup):
+    column = Column(setup, "ends")
     try:
         ends = [column.convert(point * measure.LSB) for point in END_POINTS]
     finally:
@@ -56,8 +38,30 @@ def end_point_gain(setup, reltol=None):
     return measure.end_point_gain(readings[0], readings[1], *END_POINTS)
 
 
-def convert_group(setup, name, setting, inputs, reltol=None):
-    column = Column(setup, name, reltol=reltol)
+def through_reset(setup, name):
+    """A column run up to one cycle before its first conversion, to wait there for the trim."""
+    column = Column(setup, name)
+    try:
+        column.session.run_to(cycle_start(0, 0) - PERIOD)
+    except BaseException:
+        column.close()
+        raise
+    return column
+
+
+def waiting_columns(runs):
+    """The columns whose resets ran; where one failed, the others are closed and its error raised."""
+    done = concurrent.futures.wait(runs).done
+    failed = [run for run in done if run.exception() is not None]
+    if failed:
+        for run in done:
+            if run.exception() is None:
+                run.result().close()
+        raise failed[0].exception()
+    return [run.result() for run in runs]
+
+
+def convert_group(column, setting, inputs):
     try:
         column.set_trim(setting)
         return [column.convert(vin).code for vin in inputs]
@@ -69,11 +73,22 @@ def main():
     setup = Setup.from_signoff()
 
     # -- trim at 27 C and 1.2 V on this process, end points at the corner -------------
-    with concurrent.futures.ThreadPoolExecutor(3) as pool:
-        trimming = pool.submit(tolerant, trim_column, setup.subfolder("trim"), TRIM_TEMP, TRIM_VDD)
+    # The centres' transients run through their resets beside the trim, so
+    # only their conversions follow it.
+    with concurrent.futures.ThreadPoolExecutor(3 + len(GROUPS)) as pool:
+        trimming = pool.submit(trim_column, setup.subfolder("trim"), TRIM_TEMP, TRIM_VDD)
         blocks = pool.submit(model.block_parameters, setup.subfolder("model"))
-        gain = pool.submit(tolerant, end_point_gain, setup.subfolder("ends")).result()
-        found = trimming.result()
+        waiting = [pool.submit(through_reset, setup.subfolder(f"centres{index}"), f"centres{index}")
+                   for index in range(len(GROUPS))]
+        ending = pool.submit(end_point_gain, setup.subfolder("ends"))
+        columns = waiting_columns(waiting)
+        try:
+            gain = ending.result()
+            found = trimming.result()
+        except BaseException:
+            for column in columns:
+                column.close()
+            raise
     print(f"trim_setting = {found.setting}")
     print(f"trim_code = {found.code}")
     if found.status != "trimmed":
@@ -82,12 +97,10 @@ def main():
 
     # -- the nine centres at the corner ---------------------------------------------
     with concurrent.futures.ThreadPoolExecutor(len(GROUPS)) as pool:
-        runs = [pool.submit(tolerant, convert_group, setup.subfolder(f"centres{index}"), f"centres{index}",
-                            found.setting, measure.centre_inputs(group, gain))
-                for index, group in enumerate(GROUPS)]
+        runs = [pool.submit(convert_group, column, found.setting, measure.centre_inputs(group, gain))
+                for column, group in zip(columns, GROUPS)]
         codes = [code for run in runs for code in run.result()]
     order = [code for group in GROUPS for code in group]
-
     for ideal, code in sorted(zip(order, codes)):
         print(f"code_at_{ideal} = {code}")
     print(f"error_lsb = {measure.transfer_error(codes, order)}")

@@ -95,54 +95,70 @@ C {opin.sym} 2240 -160 0 0 {name=p87 lab=bcs_b}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 100 0 0 {name=xclkb VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 40 100 0 0 {name=l1 lab=clk_b}
 C {lab_pin.sym} -40 100 0 0 {name=l2 lab=clk}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 400 100 0 0 {name=xnor1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 460 100 0 0 {name=l3 lab=n1}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 400 100 0 0 {name=xnor1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 460 100 0 0 {name=l3 lab=strobe}
 C {lab_pin.sym} 340 80 0 0 {name=l4 lab=clk_b}
 C {lab_pin.sym} 340 120 0 0 {name=l5 lab=p2_late}
-T {phase 1 waits for phase 2's late copy} 450 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 800 100 0 0 {name=xnor2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 860 100 0 0 {name=l6 lab=n2}
+T {phase 1 waits for phase 2's late copy. The x2 gate drives the early phase 1 line, which is also the strobe, so no buffer delay comes off the skew} 450 136 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_nor2_2.sym} 800 100 0 0 {name=xnor2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 860 100 0 0 {name=l6 lab=p2e}
 C {lab_pin.sym} 740 80 0 0 {name=l7 lab=clk}
 C {lab_pin.sym} 740 120 0 0 {name=l8 lab=p1_late}
-T {phase 2 waits for phase 1's late copy} 850 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1200 100 0 0 {name=xd1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1240 100 0 0 {name=l9 lab=n1_d}
-C {lab_pin.sym} 1160 100 0 0 {name=l10 lab=n1}
-T {early-to-normal skew, about 0.5 ns at tt: the bottom plates open before the share switch starts to open (a 0.2 ns skew left A 0.24 % over half)} 1250 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 100 0 0 {name=xd2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1640 100 0 0 {name=l11 lab=n2_d}
-C {lab_pin.sym} 1560 100 0 0 {name=l12 lab=n2}
-T {early-to-normal skew, as phase 1} 1650 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2000 100 0 0 {name=xg1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2040 100 0 0 {name=l13 lab=p1_late}
-C {lab_pin.sym} 1960 100 0 0 {name=l14 lab=n1_d}
-T {non-overlap gap, about 0.5 ns at tt: the bottom plates close again only once the share switch is off} 2050 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2400 100 0 0 {name=xg2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2440 100 0 0 {name=l15 lab=p2_late}
-C {lab_pin.sym} 2360 100 0 0 {name=l16 lab=n2_d}
-T {non-overlap gap, as phase 1} 2450 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 2800 100 0 0 {name=xp1e VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2840 100 0 0 {name=l17 lab=p1e}
-C {lab_pin.sym} 2760 100 0 0 {name=l18 lab=n1}
-T {fans out to the early drivers} 2850 136 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 0 260 0 0 {name=xp2e VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 260 0 0 {name=l19 lab=p2e}
-C {lab_pin.sym} -40 260 0 0 {name=l20 lab=n2}
-T {fans out to the early drivers} 50 296 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 400 260 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 440 260 0 0 {name=l21 lab=p1}
-C {lab_pin.sym} 360 260 0 0 {name=l22 lab=n1_d}
-T {fans out to the normal drivers} 450 296 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 800 260 0 0 {name=xp2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 840 260 0 0 {name=l23 lab=p2}
-C {lab_pin.sym} 760 260 0 0 {name=l24 lab=n2_d}
-T {fans out to the normal drivers} 850 296 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 1200 260 0 0 {name=xstrobe VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1240 260 0 0 {name=l25 lab=strobe}
-C {lab_pin.sym} 1160 260 0 0 {name=l26 lab=n1}
-T {strobe leads the phase 1 switches} 1250 296 0 0 0.12 0.12 {layer=8}
+T {phase 2 waits for phase 1's late copy, and drives the early phase 2 line} 850 136 0 0 0.12 0.12 {layer=8}
+C {symbols/lv_pmos.sym} 1200 100 0 0 {name=ms1p w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 1180 100 0 0 {name=l201 lab=strobe}
+C {lab_pin.sym} 1220 130 0 0 {name=l202 lab=n1_slow}
+C {lab_pin.sym} 1240 100 0 0 {name=l203 lab=vdd}
+C {symbols/lv_nmos.sym} 1400 100 0 0 {name=ms1n w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 0 {name=l204 lab=n1_slow}
+C {lab_pin.sym} 1380 100 0 0 {name=l205 lab=strobe}
+C {lab_pin.sym} 1420 130 0 0 {name=l206 lab=vss}
+C {lab_pin.sym} 1440 100 0 0 {name=l207 lab=vss}
+T {early-to-normal skew: a weak long-channel inverter into the inv_4 gives at least the delay of the kit's dlygate4sd3 at every corner, with two devices in place of its eight. The PMOS sets how far the bottom plates open ahead of the share switch (0.2 ns left A 0.24 % over half), the NMOS how far the normal switches close after the early ones} 1250 166 0 0 0.12 0.12 {layer=8}
+C {symbols/lv_pmos.sym} 1600 100 0 0 {name=ms2p w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 70 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 1580 100 0 0 {name=l209 lab=p2e}
+C {lab_pin.sym} 1620 130 0 0 {name=l210 lab=n2_slow}
+C {lab_pin.sym} 1640 100 0 0 {name=l211 lab=vdd}
+C {symbols/lv_nmos.sym} 1800 100 0 0 {name=ms2n w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 70 0 0 {name=l212 lab=n2_slow}
+C {lab_pin.sym} 1780 100 0 0 {name=l213 lab=p2e}
+C {lab_pin.sym} 1820 130 0 0 {name=l214 lab=vss}
+C {lab_pin.sym} 1840 100 0 0 {name=l215 lab=vss}
+T {early-to-normal skew, as phase 1} 1650 166 0 0 0.12 0.12 {layer=8}
+C {symbols/lv_pmos.sym} 2000 100 0 0 {name=mg1p w=0.15u l=1.1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 70 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 1980 100 0 0 {name=l217 lab=n1_slow}
+C {lab_pin.sym} 2020 130 0 0 {name=l218 lab=p1_late}
+C {lab_pin.sym} 2040 100 0 0 {name=l219 lab=vdd}
+C {symbols/lv_nmos.sym} 2200 100 0 0 {name=mg1n w=0.15u l=0.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 70 0 0 {name=l220 lab=p1_late}
+C {lab_pin.sym} 2180 100 0 0 {name=l221 lab=n1_slow}
+C {lab_pin.sym} 2220 130 0 0 {name=l222 lab=vss}
+C {lab_pin.sym} 2240 100 0 0 {name=l223 lab=vss}
+T {non-overlap gap: the NMOS holds phase 2 off until the share switch is off, no shorter than a dlygate4sd3. The slow edge of the 1.1 um PMOS delays the null} 2050 166 0 0 0.12 0.12 {layer=8}
+C {symbols/lv_pmos.sym} 2400 100 0 0 {name=mg2p w=0.15u l=1.1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 70 0 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 2380 100 0 0 {name=l225 lab=n2_slow}
+C {lab_pin.sym} 2420 130 0 0 {name=l226 lab=p2_late}
+C {lab_pin.sym} 2440 100 0 0 {name=l227 lab=vdd}
+C {symbols/lv_nmos.sym} 2600 100 0 0 {name=mg2n w=0.15u l=1.05u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 70 0 0 {name=l228 lab=p2_late}
+C {lab_pin.sym} 2580 100 0 0 {name=l229 lab=n2_slow}
+C {lab_pin.sym} 2620 130 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 2640 100 0 0 {name=l231 lab=vss}
+T {non-overlap gap, as phase 1. The NMOS is longer because p2_late drives one gate and p1_late two} 2450 166 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 400 260 0 0 {name=xp1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 440 260 0 0 {name=l232 lab=p1}
+C {lab_pin.sym} 360 260 0 0 {name=l233 lab=n1_slow}
+T {sharpens the slow edge and drives the normal phase 1 line} 450 296 0 0 0.12 0.12 {layer=8}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 800 260 0 0 {name=xp2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 840 260 0 0 {name=l234 lab=p2}
+C {lab_pin.sym} 760 260 0 0 {name=l235 lab=n2_slow}
+T {sharpens the slow edge and drives the normal phase 2 line} 850 296 0 0 0.12 0.12 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1600 260 0 0 {name=cw_p1e model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 230 0 0 {name=l27 lab=p1e}
+C {lab_pin.sym} 1600 230 0 0 {name=l27 lab=strobe}
 C {lab_pin.sym} 1600 290 0 0 {name=l28 lab=vss}
 T {phase line across the drivers} 1650 296 0 0 0.12 0.12 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 2000 260 0 0 {name=cw_p2e model=cparasitic C=20f spiceprefix=X}
@@ -218,7 +234,7 @@ C {lab_pin.sym} 1960 580 0 0 {name=l75 lab=rtp_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 2400 580 0 0 {name=xg_bcr VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2480 580 0 0 {name=l76 lab=bcr_b}
 C {lab_pin.sym} 2320 520 0 0 {name=l77 lab=e1_bcr}
-C {lab_pin.sym} 2320 560 0 0 {name=l78 lab=p1e}
+C {lab_pin.sym} 2320 560 0 0 {name=l78 lab=strobe}
 C {lab_pin.sym} 2320 600 0 0 {name=l79 lab=e2_bcr}
 C {lab_pin.sym} 2320 640 0 0 {name=l80 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2800 580 0 0 {name=xi_bcr VDD=vdd VSS=vss prefix=sg13g2_}
@@ -236,7 +252,7 @@ C {lab_pin.sym} 360 740 0 0 {name=l89 lab=stp_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 800 740 0 0 {name=xg_sbs VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 880 740 0 0 {name=l90 lab=sbs_b}
 C {lab_pin.sym} 720 680 0 0 {name=l91 lab=e1_sbs}
-C {lab_pin.sym} 720 720 0 0 {name=l92 lab=p1e}
+C {lab_pin.sym} 720 720 0 0 {name=l92 lab=strobe}
 C {lab_pin.sym} 720 760 0 0 {name=l93 lab=e2_sbs}
 C {lab_pin.sym} 720 800 0 0 {name=l94 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 740 0 0 {name=xi_sbs VDD=vdd VSS=vss prefix=sg13g2_}
@@ -268,7 +284,7 @@ C {lab_pin.sym} 360 900 0 0 {name=l113 lab=dis_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 800 900 0 0 {name=xg_atp VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 880 900 0 0 {name=l114 lab=atp_b}
 C {lab_pin.sym} 720 840 0 0 {name=l115 lab=e1_atp}
-C {lab_pin.sym} 720 880 0 0 {name=l116 lab=p1e}
+C {lab_pin.sym} 720 880 0 0 {name=l116 lab=strobe}
 C {lab_pin.sym} 720 920 0 0 {name=l117 lab=e2_atp}
 C {lab_pin.sym} 720 960 0 0 {name=l118 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 900 0 0 {name=xi_atp VDD=vdd VSS=vss prefix=sg13g2_}
@@ -277,7 +293,7 @@ C {lab_pin.sym} 1160 900 0 0 {name=l120 lab=atp_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1600 900 0 0 {name=xg_atc VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1680 900 0 0 {name=l121 lab=atc_b}
 C {lab_pin.sym} 1520 840 0 0 {name=l122 lab=e1_atc}
-C {lab_pin.sym} 1520 880 0 0 {name=l123 lab=p1e}
+C {lab_pin.sym} 1520 880 0 0 {name=l123 lab=strobe}
 C {lab_pin.sym} 1520 920 0 0 {name=l124 lab=e2_atc}
 C {lab_pin.sym} 1520 960 0 0 {name=l125 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 900 0 0 {name=xi_atc VDD=vdd VSS=vss prefix=sg13g2_}
@@ -295,7 +311,7 @@ C {lab_pin.sym} 2760 900 0 0 {name=l134 lab=abt_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 0 1060 0 0 {name=xg_abv VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 80 1060 0 0 {name=l135 lab=abv_b}
 C {lab_pin.sym} -80 1000 0 0 {name=l136 lab=e1_abv}
-C {lab_pin.sym} -80 1040 0 0 {name=l137 lab=p1e}
+C {lab_pin.sym} -80 1040 0 0 {name=l137 lab=strobe}
 C {lab_pin.sym} -80 1080 0 0 {name=l138 lab=e2_abv}
 C {lab_pin.sym} -80 1120 0 0 {name=l139 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1060 0 0 {name=xi_abv VDD=vdd VSS=vss prefix=sg13g2_}
@@ -304,7 +320,7 @@ C {lab_pin.sym} 360 1060 0 0 {name=l141 lab=abv_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 800 1060 0 0 {name=xg_bbv VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 880 1060 0 0 {name=l142 lab=bbv_b}
 C {lab_pin.sym} 720 1000 0 0 {name=l143 lab=e1_bbv}
-C {lab_pin.sym} 720 1040 0 0 {name=l144 lab=p1e}
+C {lab_pin.sym} 720 1040 0 0 {name=l144 lab=strobe}
 C {lab_pin.sym} 720 1080 0 0 {name=l145 lab=e2_bbv}
 C {lab_pin.sym} 720 1120 0 0 {name=l146 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1200 1060 0 0 {name=xi_bbv VDD=vdd VSS=vss prefix=sg13g2_}
@@ -341,30 +357,17 @@ C {lab_pin.sym} 1160 1220 0 0 {name=l168 lab=bcl_b}
 C {sg13g2_stdcells/sg13g2_a22oi_1.sym} 1600 1220 0 0 {name=xg_bcs VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1680 1220 0 0 {name=l171 lab=bcs_b}
 C {lab_pin.sym} 1520 1160 0 0 {name=l172 lab=e1_bcs}
-C {lab_pin.sym} 1520 1200 0 0 {name=l173 lab=p1e}
+C {lab_pin.sym} 1520 1200 0 0 {name=l173 lab=strobe}
 C {lab_pin.sym} 1520 1240 0 0 {name=l174 lab=e2_bcs}
 C {lab_pin.sym} 1520 1280 0 0 {name=l175 lab=p2e}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2000 1220 0 0 {name=xi_bcs VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2040 1220 0 0 {name=l176 lab=bcs}
 C {lab_pin.sym} 1960 1220 0 0 {name=l177 lab=bcs_b}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 0 1420 0 0 {name=xdn1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 1420 0 0 {name=l178 lab=n1_n1}
-C {lab_pin.sym} -40 1420 0 0 {name=l179 lab=n1_d}
-T {null delay: four gates, 2.2 ns at ss_cold against 1.3 ns for the LSB latch} 50 1456 0 0 0.12 0.12 {layer=8}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 400 1420 0 0 {name=xdn2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 440 1420 0 0 {name=l180 lab=n1_n2}
-C {lab_pin.sym} 360 1420 0 0 {name=l181 lab=n1_n1}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 800 1420 0 0 {name=xpn VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 860 1420 0 0 {name=l182 lab=p1n}
-C {lab_pin.sym} 740 1400 0 0 {name=l183 lab=n1_n4}
-C {lab_pin.sym} 740 1440 0 0 {name=l184 lab=n1_d}
-T {delayed phase 1 for the null, ends with phase 1} 850 1456 0 0 0.12 0.12 {layer=8}
+C {lab_pin.sym} 740 1400 0 0 {name=l183 lab=p1_late}
+C {lab_pin.sym} 740 1440 0 0 {name=l184 lab=p1}
+T {delayed phase 1 for the null, ends with phase 1. It rises on the gap stage's slow PMOS edge, 2.8 ns after the strobe at ss_cold against 1.3 ns for the LSB latch} 850 1456 0 0 0.12 0.12 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 1200 1420 0 0 {name=cw_p1n model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1200 1390 0 0 {name=l185 lab=p1n}
 C {lab_pin.sym} 1200 1450 0 0 {name=l186 lab=vss}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1600 1420 0 0 {name=xdn3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1640 1420 0 0 {name=l187 lab=n1_n3}
-C {lab_pin.sym} 1560 1420 0 0 {name=l188 lab=n1_n2}
-C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2000 1420 0 0 {name=xdn4 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2040 1420 0 0 {name=l189 lab=n1_n4}
-C {lab_pin.sym} 1960 1420 0 0 {name=l190 lab=n1_n3}

@@ -39,6 +39,14 @@ BY_SIGN = 3
 # after it must bring the output back towards zero.
 CLEAR_RESIDUE = 0.02
 
+# The macro bench runs at reltol 1e-3. At these corners (process and
+# temperature) the halving deck's held values moved by up to 38 uV (ss,
+# -20 C) and 117 uV (ff, 80 C) against 1e-4, where tt and ss at 80 C held
+# within 25 uV, so the block runs there keep 1e-4. The fast cold corner was
+# not compared and keeps 1e-4 too.
+TIGHT_CORNERS = {("ss", -20), ("ff", -20), ("ff", 80)}
+TIGHT_RELTOL = 1e-4
+
 TABLE_END = "*-- decision time and current"
 BISECTION_STEP = "tran 1n 31n"
 COMPARATOR_SETTINGS = [1, 2, 8, 15, 16, 17, 31, -1, -2, -16, -31]
@@ -77,7 +85,8 @@ class CdsReadings:
 
 def read_conversion(setup, name, cds=True, minutes=60):
     """Run the macro through one conversion, and a trim-mode CDS step after it."""
-    text = ngspice.deck(setup, name, stimulus(False, probes=PROBES))
+    reltol = TIGHT_RELTOL if (setup.process, round(setup.temp)) in TIGHT_CORNERS else None
+    text = ngspice.deck(setup, name, stimulus(False, probes=PROBES, reltol=reltol))
     session = Session(setup, name, text, minutes)
     try:
         session.alter("vvin", BLOCK_INPUT)

@@ -124,12 +124,15 @@ def run(setup, name, text, minutes=60):
     path = setup.folder / f"{name}.sp"
     path.write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2")
+    # Standard error joins a line-buffered standard output as ngspice writes
+    # them, so an error line stays beside the step where it happened.
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=setup.folder, env=environment,
-                              capture_output=True, text=True, timeout=minutes * 60)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=setup.folder, env=environment,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                              timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran out of its {minutes} minutes") from None
-    log = done.stdout + done.stderr
+    log = done.stdout
     (setup.folder / f"{name}.log").write_text(log)
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or errors:

@@ -2,9 +2,11 @@
 # test_ngspice.py : reading printed figures and restoring top cells
 # ---------------------------------------------------------------------------
 
+import os
+
 import pytest
 
-from esphal.ngspice import SimulationError, printed_values, top_cell
+from esphal.ngspice import Setup, SimulationError, printed_values, run, top_cell
 
 
 def test_printed_values_in_asked_order(tmp_path):
@@ -30,3 +32,18 @@ def test_top_cell_is_restored():
     restored = top_cell(text)
     assert restored.startswith(".subckt inv a y\n+ vdd vss\n")
     assert ".ends" in restored and "\n.end\n" not in restored
+
+
+def test_log_keeps_the_simulator_order(tmp_path, monkeypatch):
+    # A stand-in ngspice writes to both streams in turn; the log keeps that order.
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    script = fake / "ngspice"
+    script.write_text("#!/bin/sh\necho 'step one'\necho 'Error: step two failed' >&2\necho 'step three'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{os.environ['PATH']}")
+    setup = Setup(tmp_path, "", tmp_path / "cells.spice", "tt", 1.2, 27.0)
+    with pytest.raises(SimulationError, match="step two"):
+        run(setup, "ordered", "* ordered\n.end\n")
+    lines = (tmp_path / "ordered.log").read_text().split("\n")
+    assert lines[:3] == ["step one", "Error: step two failed", "step three"]
