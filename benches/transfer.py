@@ -107,12 +107,16 @@ def main():
 
     # -- the model on the same inputs and trim ----------------------------------------
     # A failed block run leaves model_agreement without a figure, which
-    # signoff counts as failed, and keeps the transistor rows' figures.
+    # signoff counts as failed, and keeps the transistor rows' figures. The
+    # error goes to a file, because signoff voids a run whose output quotes
+    # the simulator's error line.
     inputs = [level for group in GROUPS for level in measure.centre_inputs(group, gain)]
     try:
         modelled = model.convert(setup.folder, blocks.result(), inputs, found.setting)
     except (SimulationError, measure.RecordError, OSError) as error:
-        print(f"note: no model figure: {error}", file=sys.stderr)
+        (setup.folder / "model_failure.txt").write_text(f"{error}\n")
+        print("note: no model figure: the block runs or the model failed, see model_failure.txt",
+              file=sys.stderr)
         return
     print(f"model_error_lsb = {measure.transfer_error(modelled, codes)}")
 
