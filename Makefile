@@ -90,9 +90,10 @@ test:
 
 # The transfer bench runs its trim, end points and centres side by side.
 typical: build
-	@start=$$(date +%s); \
-	signoff sim $(CONFIG) transfer --corner tt || exit 1; \
-	echo "make typical: $$(( $$(date +%s) - start )) s wall time"
+	@start=$$(date +%s); status=0; \
+	signoff sim $(CONFIG) transfer --corner tt || status=$$?; \
+	echo "make typical: $$(( $$(date +%s) - start )) s wall time"; \
+	exit $$status
 
 trim: build
 	$(PYTHON) benches/trim_sample.py --seed $(SEED)

@@ -526,3 +526,173 @@ R7, in about 10.5 against 15.9 CPU minutes a corner. The next steps are a
 skew made of cells with sharper edges, timed against the share switch as
 in entry 27, and the CPU time of the model's block runs, which both the
 model bench and the transfer bench make.
+
+31. Tolerance of the column transients
+--------------------------------------
+
+The column transients took most of CI's time at reltol 1e-4. Each of them
+was run again with only the tolerance changed, on this machine with other
+runs sharing the cores, and its figures were compared. A figure is taken
+to hold where it moves by less than a tenth of its limit: 0.01 % for a
+halving ratio, 0.09 LSB for DNL, 0.15 LSB for INL, 2.6 uV for a
+summing-node error (a tenth of its 26 uV budget) and no code for a
+transfer code.
+
+The halving deck was run from the deck that `signoff sim` writes (runs
+H1 to H12, nominal netlist and mismatch sample 16, the worst of the 20,
+with `.options acct`). The following table gives the worst change
+against 1e-4 of the five step ratios, the six held values of A and the
+five summing-node errors.
+
+==================  ===============  ==========  ===========  ===============
+Run                 Ratio (worst of  Held value  Node error   CPU time (s)
+                    four at 1e-4)                             1e-4 / 1e-3
+==================  ===============  ==========  ===========  ===============
+tt, nominal         0.0785 %,        25 uV       0.4 uV       252 / 127
+                    moved 0.005 %
+tt, sample 16       0.1832 %,        25 uV       0.2 uV       257 / 125
+                    moved 0.006 %
+ss_hot, nominal     0.0992 %,        23 uV       0.7 uV       421 / 212
+                    moved 0.006 %                             (loaded)
+ss_cold, nominal    0.2861 %,        38 uV       0.5 uV       256 / 124
+                    moved 0.020 %
+ss_cold, sample 16  0.4037 %,        37 uV       0.4 uV       251 / 124
+                    moved 0.022 %
+ff_hot, nominal     0.0379 %,        117 uV      0.1 uV       441 / 226
+                    step 2 moved                              (loaded)
+                    0.079 %
+==================  ===============  ==========  ===========  ===============
+
+At tt and ss_hot every figure holds, and at 1e-3 the deck takes half the
+CPU time with fewer than half the time points (8,601 against 18,522 at
+tt). At ss_cold the ratios moved by up to 0.022 %, and at ff_hot the
+second share's held value moved by 117 uV. The halving row is judged at
+tt alone, so the halving bench runs at 1e-3. The macro bench, which the
+halving, power, model and transfer benches share, now sets 1e-3, and the
+model's block runs, whose ratios and node errors are read at every
+corner, keep 1e-4 at ss_cold, ff_hot and ff_cold (the last not compared).
+A maximum time step of 5 ns in place of 1 ns (runs H13 and H14) saved
+4 % at tt, moved one summing-node error from -29 to +147 uV and stopped
+sample 16 on too small a timestep, so it was not taken.
+
+The model bench at tt (runs M1 at 1e-4 and M2 at 1e-3, `signoff sim` of
+the whole bench with its nominal run and samples 3 and 19) read the same
+DNL and INL on the nominal netlist (0.3755 and 0.3689 LSB), 0.4373 against
+0.4486 LSB of INL on sample 19, and 2.638 against 2.701 LSB of DNL and
+3.361 against 3.445 LSB of INL on sample 3. The step ratios held within
+0.0006 % and the node errors within 0.9 uV. The bench took 22.8 against
+12.8 CPU minutes. The power deck at tt (runs P1 and P2) read 0.92071
+against 0.92067 mW in 404 against 221 s.
+
+The transfer bench's steps were compared in one steered transient a
+case (runs T4 to T11, a copy of the bench's steps outside sign-off): the
+production trim's six bisection conversions at the corner, one more
+trim-mode conversion, and the centres of 1008, 16 and 512 without gain
+correction, each with its residue at the last strobe. The following table
+gives the results.
+
+==================  =============  ==================  ===============  ============
+Case                Trim setting   Codes               Residues moved   CPU time (s)
+                    (both)         (both)              by at most       1e-4 / 1e-3
+==================  =============  ==================  ===============  ============
+tt, sample 16       7              1003, 17, 507       46 uV            2367 / 1221
+ss_cold, nominal    8              1023, 16, 496       46 uV            2337 / 1206
+ss_cold, sample 16  11             1023, 16, 500       35 uV            2306 / 1228
+ff_hot, nominal     8              986, 16, 501        72 uV            2290 / 1164
+==================  =============  ==================  ===============  ============
+
+Every trim setting and every code held, and each trim step's last strobe
+decided alike (two trim-mode codes differed in their upper bits, 1
+against 127 and 896 against 1022, with the same last bit). The residues
+moved by up to 72 uV (0.15 LSB), a tenth of the residual offset row, so
+the trim, end points and centres stay at 1e-3, and the stalls that sent
+two of R6's centre transients back to 1e-4 are met by the bench's pad
+capacitance on the reference and clock inputs (1 pF each, as the
+start-up bench) instead of a rerun. At ss_cold the first normal
+conversion after the trim-mode conversions read 1023 for 1008.5 LSB at
+both tolerances, with a residue of 20 mV; that sequence is not one that
+the transfer bench runs, and it is not analysed yet.
+
+The offset bench's comparison is given with its design in entry 32.
+
+32. Offset bench sized for CI
+-----------------------------
+
+The residual offset row holds eight samples, and the offset bench ran
+outside sign-off because its five transients a sample at reltol 1e-4
+needed more CPU time than CI leaves. A bench for CI was drafted with the
+supply stepped inside one transient for each temperature, so that two
+transients after the trim would read the four conditions. A steered run
+of mismatch sample 1 at reltol 1e-3 (trim setting 7) compared the residual
+read two conversions after a step from 1.32 to 1.08 V with one from a
+transient started at 1.08 V, as the following table gives.
+
+==============  ==========  ==========  ===================  ===================
+Condition       After step  Fresh       Residue (step,       Threshold (step,
+                                        fresh)               fresh)
+==============  ==========  ==========  ===================  ===================
+-20 C, 1.08 V   +3.68 LSB   +0.876 LSB  +331, -1024 uV       -1466, -1451 uV
+80 C, 1.08 V    +3.65 LSB   +1.335 LSB  +258, -916 uV        -1525, -1555 uV
+==============  ==========  ==========  ===================  ===================
+
+The comparator's threshold followed the step, but the null, which is
+updated by a fraction each conversion, was still 1.2 to 1.35 mV off two
+conversions later, so each condition needs a reset of its own, and a
+stepped transient with the conversions that the null needs is as long as
+two fresh ones. The draft then read each condition in a transient of its
+own: reset, a conversion on the reference cut to a sixteenth to bracket
+the threshold between its strobes, and the trim-mode residue. A
+`signoff sim` of two samples (run O1, with about twelve simulations on the
+cores) failed on both. On sample 1 the worst condition read 1.38 LSB, but
+at 80 C and 1.08 V the bracket was 0.141 LSB wide, over the 0.1 LSB that
+the figure must resolve. The summing-node error of each dump depends on
+its sign by about 0.1 mV, so the residues of the last strobes do not close
+in on the threshold, and the first bracket was wider than 0.1 LSB at five
+of eight conditions. Conversions aimed into the gap after it missed,
+because the reference buffers had not settled after the span moved, and
+on sample 2 one of them contradicted another (low at -803 uV, high at
+-822 uV). A sample took 33 to 45 CPU minutes at 1e-3, about twice what
+the plan allows. Against 1e-4 the trim setting held (3 in both on sample
+2), the residual at 80 C and 1.08 V read +0.304 against +0.349 LSB, but
+at -20 C and 1.32 V the trim-mode residue moved by 117 uV (0.24 LSB).
+
+The draft is kept on the branch offset-bench-draft and the offset bench
+stays outside sign-off, so the residual offset row still has no figure in
+CI. The next attempt reads the trim-mode residue first, straight after
+the reset on the full reference, brackets the threshold after that with
+the first conversions after the span moves left out, keeps 1e-4 for the
+residue where 1e-3 moved it, and follows the new trim mode through the
+reference path.
+
+33. Delay cells that slowed every column transient
+---------------------------------------------------
+
+The eight delay cells of entry 27 (the kit's dlygate4sd3, eight
+transistors each with two 0.5 um stages) made the skew of the bottom
+plates ahead of the share switch, the non-overlap gap and the null's
+delay, and with them the column transients ran about a quarter slower
+(entry 30). The skew and gap stages are now one weak long-channel
+inverter each (a 0.5/0.5 um PMOS and a 0.15/0.5 um NMOS for the skew, a
+0.15/1.1 um PMOS and a 0.15/0.6 or 0.15/1.05 um NMOS for the gap), the
+normal lines are driven by an inv_4 that sharpens the slow edge, the
+early lines straight from x2 NOR gates, the strobe is the early phase 1
+line, and the null's delayed phase 1 is an AND of phase 1 with its late
+copy. The phase generator holds 222 transistors in place of 294 (the
+macro 601 in place of 673).
+
+Waveforms of the nominal column at every corner (runs G1 to G10, reltol
+1e-3, the minimum over every edge after start-up) read every skew and
+gap at least as wide as before: the A bottom plate opens 651 ps ahead of
+the share switch at tt (503 before), 462 ps at ff_cold (349) and 877 ps
+at ss_cold (699); the share switch is off 287 ps (231) before A's bottom
+closes again at ff_cold. The null's delay after the strobe is 2.82 ns at
+ss_cold against the latch's 1.3 ns, and 1.335 ns at ff_cold (1.41 ns
+before). The halving deck at tt reads 0.076 % on the nominal netlist
+(0.078 % before) and 0.190 % on sample 16 (0.185 %), and takes 261
+against 328 s at reltol 1e-4 and 161 against 187 s at 1e-3 with the two
+run side by side on a loaded machine; the time points fall only 3 %, so
+the saving is the device evaluations. B's bottom-plate switch still runs
+on the early phase 2 line and so opens 0.67 ns before the dump switches
+(0.49 ns before), where the design review asks for the dump switch to
+open first; that is part of the bit-cycle switch work and stands in the
+pending list.

@@ -125,10 +125,10 @@ make test            # unit tests of the measurements, the trim routine and the 
 ```
 
 `make typical` runs the transfer bench at tt through `signoff sim`: the
-trim at 27 C and the end points side by side, then the nine centres in
-three transients side by side, and it prints each code against its ideal
-code and its own wall time (about 50 minutes on this machine with other
-runs sharing the cores). Continuous integration runs `.ci/run`, which
+trim at 27 C, the end points and the three transients of the nine centres
+side by side, the centres waiting after their resets for the trim, and it
+prints each code against its ideal code and its own wall time (661 s, 11 minutes, in run T12 on 8 cores with
+two other simulations running). Continuous integration runs `.ci/run`, which
 does the same set-up and tests from a clean clone, then `signoff run` of
 both configurations side by side (the column, `signoff/esphal.toml`, and
 the drawn integrator, `signoff/integrator.toml`), and prints
