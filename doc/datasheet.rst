@@ -371,6 +371,13 @@ model, or the sequencer's RTL and routed netlist.
    * - Run
      - What was run
      - Netlist
+   * - R8
+     - ``.ci/run`` in a clean clone of commit 8143175 with an empty HOME,
+       both configurations, started on 2026-12-21 at 16:02 UTC on this
+       machine. It ended after 3075 s with exit 0: ``SIGNOFF OPEN`` on
+       the column and ``SIGNOFF PASS`` on the drawn integrator.
+     - schematic column, model with schematic block parameters, RTL,
+       routed sequencer, extracted integrator
    * - R7
      - ``.ci/run`` in a clean clone of commit 15ae152 with an empty HOME,
        both configurations, started on 2026-12-21 at 08:11 UTC on this
@@ -440,6 +447,16 @@ model, or the sequencer's RTL and routed netlist.
      - ``make extract`` on commit 515c099 (the layout has not changed
        since)
      - extracted integrator
+
+R8 ran after the column transients moved to reltol 1e-3 and the phase
+generator's delay cells gave way to long-channel inverters (design
+failures, entries 31 and 33). It read: transfer error 1 LSB at tt and
+5 LSB at ss_cold (3 ss_hot, 2 ff_cold and ff_hot), model agreement 6 LSB
+at ss_cold (2 at every other corner), halving ratio 0.1987 % (sample
+16), DNL 3.14 and INL 3.61 LSB on sample 3 at tt, power 0.917 mW; the
+OTA, buffer, start-up, noise, sequencer and flow figures equal R7's. The
+README's results table gives R8's figures, and Sections 4.2 to 8 below
+are not brought up to R8 in this revision.
 
 R7 ran after the halving repair (Section 5 and the design failures,
 entries 27 and 28). Its figures are in the README's results table and in
@@ -1257,9 +1274,10 @@ reason, and the design failures document gives the attempts.
        The summing-node error reaches 179 uV against the 11 uV budget.
    * - residual_offset
      - The offset bench reads the residual in volts but runs outside CI
-       (``make mismatch``), because its eight samples of five steered
-       transients need more CPU time than CI leaves beside the transfer
-       bench. It has not been run on the present design.
+       (``make mismatch``). A draft sized for CI (run D1, two samples)
+       read 1.38 LSB at worst on sample 1 but did not resolve 0.1 LSB at
+       every condition and took 33 to 45 CPU minutes a sample (design
+       failures, entry 32). It has not been run on the present design.
    * - noise
      - 1.71 LSB at ff_hot in R7 (1.73 in R6), an estimate from .noise. The
        common-mode noise of the CDS samples dominates. Larger CMFB sense

@@ -539,7 +539,7 @@ summing-node error (a tenth of its 26 uV budget) and no code for a
 transfer code.
 
 The halving deck was run from the deck that `signoff sim` writes (runs
-H1 to H12, nominal netlist and mismatch sample 16, the worst of the 20,
+Q1 to Q12, nominal netlist and mismatch sample 16, the worst of the 20,
 with `.options acct`). The following table gives the worst change
 against 1e-4 of the five step ratios, the six held values of A and the
 five summing-node errors.
@@ -571,21 +571,21 @@ tt alone, so the halving bench runs at 1e-3. The macro bench, which the
 halving, power, model and transfer benches share, now sets 1e-3, and the
 model's block runs, whose ratios and node errors are read at every
 corner, keep 1e-4 at ss_cold, ff_hot and ff_cold (the last not compared).
-A maximum time step of 5 ns in place of 1 ns (runs H13 and H14) saved
+A maximum time step of 5 ns in place of 1 ns (runs Q13 and Q14) saved
 4 % at tt, moved one summing-node error from -29 to +147 uV and stopped
 sample 16 on too small a timestep, so it was not taken.
 
-The model bench at tt (runs M1 at 1e-4 and M2 at 1e-3, `signoff sim` of
+The model bench at tt (runs Q15 at 1e-4 and Q16 at 1e-3, `signoff sim` of
 the whole bench with its nominal run and samples 3 and 19) read the same
 DNL and INL on the nominal netlist (0.3755 and 0.3689 LSB), 0.4373 against
 0.4486 LSB of INL on sample 19, and 2.638 against 2.701 LSB of DNL and
 3.361 against 3.445 LSB of INL on sample 3. The step ratios held within
 0.0006 % and the node errors within 0.9 uV. The bench took 22.8 against
-12.8 CPU minutes. The power deck at tt (runs P1 and P2) read 0.92071
+12.8 CPU minutes. The power deck at tt (runs Q17 and Q18) read 0.92071
 against 0.92067 mW in 404 against 221 s.
 
 The transfer bench's steps were compared in one steered transient a
-case (runs T4 to T11, a copy of the bench's steps outside sign-off): the
+case (runs Q19 to Q26, a copy of the bench's steps outside sign-off): the
 production trim's six bisection conversions at the corner, one more
 trim-mode conversion, and the centres of 1008, 16 and 512 without gain
 correction, each with its residue at the last strobe. The following table
@@ -613,7 +613,10 @@ conversion after the trim-mode conversions read 1023 for 1008.5 LSB at
 both tolerances, with a residue of 20 mV; that sequence is not one that
 the transfer bench runs, and it is not analysed yet.
 
-The offset bench's comparison is given with its design in entry 32.
+All of these runs used the circuits of commit def5675, before the phase
+generator of entry 33; the model, power and transfer runs had the bench's
+pad capacitance, the halving runs did not. The offset bench's comparison
+is given with its design in entry 32.
 
 32. Offset bench sized for CI
 -----------------------------
@@ -642,7 +645,7 @@ stepped transient with the conversions that the null needs is as long as
 two fresh ones. The draft then read each condition in a transient of its
 own: reset, a conversion on the reference cut to a sixteenth to bracket
 the threshold between its strobes, and the trim-mode residue. A
-`signoff sim` of two samples (run O1, with about twelve simulations on the
+`signoff sim` of two samples (run D1, with about twelve simulations on the
 cores) failed on both. On sample 1 the worst condition read 1.38 LSB, but
 at 80 C and 1.08 V the bracket was 0.141 LSB wide, over the 0.1 LSB that
 the figure must resolve. The summing-node error of each dump depends on
@@ -696,3 +699,14 @@ on the early phase 2 line and so opens 0.67 ns before the dump switches
 (0.49 ns before), where the design review asks for the dump switch to
 open first; that is part of the bit-cycle switch work and stands in the
 pending list.
+
+Run R8, the whole CI after these changes, read the typical transfer at
+1 LSB (1008 reads 1007, five centres one code low; R7 read 2), the
+corner transfer and the noise as R7, and the halving ratio at 0.1987 % on
+sample 16 (0.1832 % in R7, 7 of 20 samples over 0.1 % in both). The
+model's DNL on the tt mismatch sample 3 rose from 2.58 to 3.14 LSB and
+its INL from 3.36 to 3.61 LSB, with that sample's summing-node error at
+230 against 211 uV; the tolerance study put 0.06 LSB of the DNL change
+on reltol 1e-3 (entry 31), and the rest came with the new phase
+generator or the bench's pad capacitance; which of them moved it has not
+been traced.

@@ -25,33 +25,33 @@ The table gives the state of each row of the specification. The
 transistor figures come from the schematic (transistor-level netlists of
 the xschem cells, with junction areas and estimated wire loads), and the
 DNL, INL and model-agreement figures from the real-number model with its
-parameters taken from the schematic in the same run. Run R7 is `.ci/run`
-in a clean clone of commit 15ae152 with an empty HOME, started on
-2026-12-21 at 08:11 on this machine with no other simulation running for
-its first 112 minutes; it ended in 6939 s with exit 0 (`SIGNOFF OPEN` on
-the column, `SIGNOFF PASS` on the drawn integrator). The table gives the
-worst value over the row's corners or samples.
+parameters taken from the schematic in the same run. Run R8 is `.ci/run`
+in a clean clone of commit 8143175 with an empty HOME, started on
+2026-12-21 at 16:02 on this machine with no other simulation running; it
+ended in 3075 s with exit 0 (`SIGNOFF OPEN` on the column, `SIGNOFF PASS`
+on the drawn integrator). The table gives the worst value over the row's
+corners or samples.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 2 LSB (1008 reads 1006, six centres one code low) | tt | R7 | not met |
-| Transfer error, every corner | at most 2 LSB | 5 LSB | ss_cold (3 ss_hot, 2 tt, ff_cold and ff_hot) | R7 | not met |
-| Model agreement | at most 1 LSB | 5 LSB | ss_cold (2 ss_hot and ff_hot, 1 tt and ff_cold), model | R7 | not met |
-| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R7 | met |
-| OTA phase margin | at least 60 deg | 59.45 deg | ff_hot, unity-gain sampling network (60.32 or more elsewhere) | R7 | not met |
-| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R7 | met |
-| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R7 | met |
-| Halving ratio | at most 0.1 % | 0.1832 % | tt, sample 16 (20 samples 0.021 to 0.183 %, 7 above 0.1 %) | R7 | not met |
+| Transfer error, typical | at most 0.75 LSB | 1 LSB (1008 reads 1007, five centres one code low) | tt | R8 | not met |
+| Transfer error, every corner | at most 2 LSB | 5 LSB | ss_cold (3 ss_hot, 2 ff_cold and ff_hot, 1 tt) | R8 | not met |
+| Model agreement | at most 1 LSB | 6 LSB | ss_cold (2 at every other corner), model | R8 | not met |
+| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R8 | met |
+| OTA phase margin | at least 60 deg | 59.45 deg | ff_hot, unity-gain sampling network (60.32 or more elsewhere) | R8 | not met |
+| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R8 | met |
+| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R8 | met |
+| Halving ratio | at most 0.1 % | 0.1987 % | tt, sample 16 (20 samples 0.028 to 0.199 %, 7 above 0.1 %) | R8 | not met |
 | Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
-| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R7 | met |
-| Start-up | at most 5 us | 1.286 us | ff_hot (1.285 us elsewhere), reltol 1e-4 | R7 | met |
-| DNL | at most 0.9 LSB | 2.58 LSB | tt, mismatch sample 3 (1.19 ss_hot, 1.13 ff_cold, 0.56 ss_cold, 0.38 ff_hot, tt nominal and sample 19), model | R7 | not met |
-| INL | at most 1.5 LSB | 3.36 LSB | tt, sample 3 (0.69 or less on every other run), model | R7 | not met |
-| Noise at 80 C | at most 1 LSB | 1.71 LSB | ff_hot (1.49 to 1.71 over the three 80 C corners), an estimate from .noise | R7 | not met |
-| Power | at most 1.1 mW | 0.921 mW, and 0.032 mW estimated for the sequencer | tt | R7 | met |
-| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R7 | met |
-| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R7 | met |
-| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R7 | met |
+| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R8 | met |
+| Start-up | at most 5 us | 1.286 us | ss_cold and ff_hot (1.285 us elsewhere) | R8 | met |
+| DNL | at most 0.9 LSB | 3.14 LSB | tt, mismatch sample 3 (1.31 ss_hot, 1.13 ff_cold, 0.38 ss_cold, ff_hot, tt nominal and sample 19), model | R8 | not met |
+| INL | at most 1.5 LSB | 3.61 LSB | tt, sample 3 (0.77 or less on every other run), model | R8 | not met |
+| Noise at 80 C | at most 1 LSB | 1.71 LSB | ff_hot (1.49 to 1.71 over the three 80 C corners), an estimate from .noise | R8 | not met |
+| Power | at most 1.1 mW | 0.917 mW, and 0.032 mW estimated for the sequencer | tt | R8 | met |
+| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R8 | met |
+| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R8 | met |
+| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R8 | met |
 
 The sequencer's power is OpenSTA's estimate at the typical corner with its
 default input activity, not a simulation. The flow's violation count
@@ -62,14 +62,18 @@ which hold for a whole chip after metal fill and cannot be met by a
 The halving error of R6 (A kept 0.18 to 0.48 % more than half at each
 share, a missing code at 512 and two codes of offset at tt) came from the
 bottom plates, which opened only 0.2 ns before the share switch and closed
-again before it was off. The phase generator now skews them by 0.5 ns and
-the share switch has half-size dummies (design failures, entry 27). At
-ss_cold the pixel switches were nearly off near a 0.5 V signal level, and
-CSS left the line 25 mV short; they are four times wider now (entry 28).
-The typical row still misses by one to two codes low, and the first
-conversion after the reset reads lowest (entry 29). The design failures
-document gives the causes found so far and the attempts on each row, and
-the corner records give the crossed corners (run X2), where the OTA phase
+again before it was off. The phase generator now skews them by about
+0.65 ns at tt and the share switch has half-size dummies (design
+failures, entries 27 and 33). At ss_cold the pixel switches were nearly
+off near a 0.5 V signal level, and CSS left the line 25 mV short; they are
+four times wider now (entry 28). The typical row misses by one code low,
+and the first conversion after the reset reads lowest (entry 29). The
+halving ratio, DNL and INL fail on mismatch samples, where the random
+channel charge of the bit-cycle switches sets the summing-node error, and
+the trim does not yet run through the reference path; both repairs are
+planned and stand in `signoff/pending`. The design failures document
+gives the causes found so far and the attempts on each row, and the
+corner records give the crossed corners (run X2), where the OTA phase
 margin and the halving ratio fail. Only a `SIGNOFF PASS` from `signoff
 run` signs the design off; a run that ends in `SIGNOFF OPEN` has every
 miss listed in `signoff/pending`, with its reason.
@@ -79,7 +83,7 @@ miss listed in `signoff/pending`, with its reason.
 The integrator is drawn in Magic from the kit's own device generators
 (`layout/integrator.tcl`) and signed off in its own configuration,
 `signoff/integrator.toml`, whose one row is the OTA's DC gain on the
-extracted netlist. In runs R3, R6 and R7 that configuration ended in `SIGNOFF PASS`:
+extracted netlist. In runs R3, R6, R7 and R8 that configuration ended in `SIGNOFF PASS`:
 the kit's DRC deck is clean, netgen matches the layout to the schematic
 (without its estimated wire loads), and the planted layout fault (one of
 A's dummies left out) is caught by LVS. The column benches still simulate
@@ -89,7 +93,7 @@ The following table gives the drawn block's figures.
 
 | Figure | Value | Run |
 |---|---|---|
-| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.74 ss_hot, 95.72 tt, 96.89 ss_cold, 98.68 ff_cold) | R7 |
+| OTA DC gain, extracted, worst network | 90.10 dB at ff_hot (91.74 ss_hot, 95.72 tt, 96.89 ss_cold, 98.68 ff_cold) | R8 (as R7) |
 | LVS | 185 devices and 69 ports match | R7 |
 | Size | 350.2 um by 873.1 um (0.306 mm2) | R7 |
 | Extracted wiring capacitance | 6.02 pF in all | R7 |
@@ -127,8 +131,10 @@ make test            # unit tests of the measurements, the trim routine and the 
 `make typical` runs the transfer bench at tt through `signoff sim`: the
 trim at 27 C, the end points and the three transients of the nine centres
 side by side, the centres waiting after their resets for the trim, and it
-prints each code against its ideal code and its own wall time (661 s, 11 minutes, in run T12 on 8 cores with
-two other simulations running). Continuous integration runs `.ci/run`, which
+prints each code against its ideal code and its own wall time (661 s in
+run T12 on 8 cores with two other simulations running, read from its run
+folder's file times). It exits with sign-off's status, so it fails while
+the typical row is missed. Continuous integration runs `.ci/run`, which
 does the same set-up and tests from a clean clone, then `signoff run` of
 both configurations side by side (the column, `signoff/esphal.toml`, and
 the drawn integrator, `signoff/integrator.toml`), and prints
@@ -178,43 +184,86 @@ The layout follows one block per folder level.
 
 ## 5. Run time
 
-The column simulates at 130 to 160 s of one thread per simulated
-microsecond at tt and reltol 1e-4. The transfer bench's conversions run at
-reltol 1e-3, which about halves their CPU time with the same codes at tt
-in a tolerance study (design failures, entry 25); a conversion transient
-that stalls at 1e-3 is run again at 1e-4 in a folder of its own. Run R7
-took 116 minutes (6939 s) on 8 cores against the 120 minutes that CI
-allows and the 100 aimed at; for its last four minutes a `signoff sim` of
-the start-up bench (run S3, below) shared the machine. Both
-configurations ran side by side; the drawn integrator's ended after about
-30 minutes. The CPU time of each bench in R7, summed over its ngspice
-processes by a monitor that sampled every 10 s (so the short AC and
-digital runs are under-counted), was as follows, with R6's beside it.
+Every column transient runs at reltol 1e-3, which the macro bench sets.
+A tolerance study compared each of them with 1e-4 on the nominal netlist
+and mismatch sample 16 at tt and ss_cold, and on the nominal netlist at
+ss_hot and ff_hot (design failures, entry 31). At tt the halving ratios
+moved by 0.006 % or less, the model's DNL and INL by 0.09 LSB or less,
+the summing-node errors by under 1 uV and the power by 0.004 %; at every
+corner compared the trim settings and codes of the transfer steps held,
+with residues within 72 uV. At ss_cold and ff_hot the halving deck's
+held values moved by up to 38 and 117 uV, so the model's block runs,
+which read them at every corner, keep 1e-4 at ss_cold, ff_cold and
+ff_hot. A stalled transient is no longer run again at 1e-4: the macro
+bench gives the reference and clock inputs a pad's 1 pF, where two of
+R6's transients stalled. The phase generator's delay cells gave way to
+long-channel inverters (entry 33), which took it from 294 to 222 of the
+macro's transistors and the halving deck's CPU time down by 11 to 20 %.
 
-| Bench | R7 CPU time (minutes) | R6 |
+The following table gives the simulated time of each column transient
+and what it is for.
+
+| Bench | Transients | Simulated time | What it buys |
+|---|---|---|---|
+| transfer, each corner | trim at 27 C (reset and six trim-mode conversions), end points (two conversions), three of three centres, the model's block run | 11.0, 5.0, 3 x 6.5 and 3.8 us | the trim setting, the gain, nine codes, the model's parameters; the centres pass their 2 us resets beside the trim, so the serial chain is 15.5 us |
+| halving, each of 20 samples | reset and five shares | 2.8 us | the first four step ratios and the dumps' node errors of the first conversion after reset |
+| model, each corner, and two samples at tt | reset, one conversion and a trim-mode CDS step | 3.8 us | the model's parameters |
+| start-up, each corner | supply ramp, reset and conversions | 6 us | the settling time, with the last frame as the reference and the one before it checked, so a settling time up to about 3 us can be read |
+| power, tt | reset and one frame | 3.45 us | the supply current over a frame |
+
+Every transient starts with a supply ramp and a 2 us reset, because the
+switched-capacitor nodes have no operating point at full supply and the
+null needs about eight of its time constants at ss_hot. The offset bench
+stays outside CI (pending list and design failures, entry 32).
+
+Run R8 took 3075 s (51 minutes) on 8 cores, against 6939 s for R7, with
+the drawn integrator's configuration beside the column's as in CI. The
+CPU time of each bench in R8, summed over its ngspice processes by a
+monitor that sampled every 10 s (so the short AC and digital runs are
+under-counted, and the logic and flow, which run no ngspice, are not in
+it), was as follows, with R7's beside it.
+
+| Bench | R8 CPU time (minutes) | R7 |
 |---|---|---|
-| transfer (with the model's block runs) | 382.0 | 377.9, with 60 of reruns |
-| halving | 184.6 | 143.7 |
-| model | 83.1 | 86.9 |
-| start-up | 79.3 (reltol 1e-4) | 36.4 (1e-3) |
-| ota | 51.7 | 53.6 |
-| ota on the drawn integrator | 28.3 | 26.6 |
-| power | 7.6 | 8.8 |
-| noise | 5.6 | 9.1 |
+| transfer (with the model's block runs), five corners | 204.2 (38.4 to 43.0 a corner) | 382.0 |
+| halving, 20 samples | 50.4 | 184.6 |
+| model, five corners and two samples at tt | 39.1 | 83.1 |
+| ota | 28.8 | 51.7 |
+| start-up, five corners | 23.3 | 79.3 (reltol 1e-4) |
+| ota on the drawn integrator | 18.1 | 28.3 |
+| noise, three corners | 4.7 | 5.6 |
+| power | 2.8 | 7.6 |
 | buffer | under 0.1 | under 0.1 |
-| logic and flow | about 3 (178 s for the flow, measured alone) | about 3 |
-| all | 822 | 744 |
+| logic and flow | not sampled (about 3 minutes, mostly the flow) | about 3 |
+| all | 371.4 | 822 |
 
-No transient stalled at reltol 1e-3 in R7. The column transients run
-about a quarter slower than in R6 (the halving bench's 20 samples took
-184.6 against 143.7 CPU minutes, and the transfer bench as much without
-reruns as R6 with them). The likely cause, not measured on its own, is
-the phase generator's skew and gap gates, now the kit's 0.5 ns delay
-cells, whose slow internal edges the simulator follows at every phase
-edge (design failures, entry 27). After R7 the
-start-up bench went to reltol 1e-3 with 1 pF of pad capacitance on each
-reference input, where without it the tt run had stalled at vrefp_in;
-run S3, `signoff sim` of that bench at every corner (commit fa83548), read
-1.285 to 1.286 us, as R7 at 1e-4, in about 10.5 CPU minutes a corner
-against 15.9. That takes about 27 CPU minutes off, so the next CI should
-take about 112 minutes; it has not been rehearsed whole.
+The transfer bench ended at every corner about 34 minutes into R8, the
+halving bench at 39 minutes, the start-up bench at 45 and the model bench
+at 51, its last corners being ff_cold and ff_hot, whose block runs keep
+reltol 1e-4.
+
+The extracted integrator in the column costs CPU time in every column
+bench. One conversion frame at tt (the power deck, 3.45 us at reltol
+1e-3, run L1, with about fourteen simulations sharing the cores) took
+287.7 s of one thread with the extracted integrator against 220.9 s with
+the schematic, 1.30 times, over 11,321 against 10,868 time points, so
+most of the cost is per time point. It read 0.929 against 0.921 mW.
+Scaled by that ratio, R8's column transients (transfer, halving, model,
+start-up and power, 319 CPU-minutes) would take about 415, and the whole
+CI about 470 CPU-minutes, near 60 minutes on 8 cores; that is an
+estimate from the ratio, not a run.
+
+The runs named in this section and in the design failures entries 31 to
+33 are the following.
+
+| Run | What was run | Netlist |
+|---|---|---|
+| R8 | `.ci/run` in a clean clone of commit 8143175, empty HOME, 2026-12-21 from 16:02 | schematic column, model, RTL, routed sequencer, extracted integrator |
+| T12 | `make typical` at commit e75775c with the transfer bench's cell-list fix of f1efdd0, 15:50 to 16:01, with two other simulations running | schematic |
+| Q1 to Q14 | the halving deck written by `signoff sim` at commit def5675, run again with only its tolerance or time step changed | schematic |
+| Q15, Q16 | `signoff sim` of the model bench at tt at reltol 1e-4 and 1e-3, on def5675's circuits with the bench's pad capacitance | model, schematic block parameters |
+| Q17, Q18 | the power deck at tt at reltol 1e-4 and 1e-3, same circuits | schematic |
+| Q19 to Q26 | the transfer bench's trim and three centres in one steered transient, at two tolerances, same circuits | schematic |
+| G1 to G10 | the nominal column at every corner before and after the phase generator change, waveforms of its phases | schematic |
+| D1 | `signoff sim` of the offset bench draft on two samples at tt (branch offset-bench-draft) | schematic |
+| L1 | the power deck at tt with the extracted integrator in place of the schematic one | extracted integrator |
