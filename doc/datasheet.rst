@@ -1274,10 +1274,11 @@ reason, and the design failures document gives the attempts.
        The summing-node error reaches 179 uV against the 11 uV budget.
    * - residual_offset
      - The offset bench reads the residual in volts but runs outside CI
-       (``make mismatch``). A draft sized for CI (run D1, two samples)
-       read 1.38 LSB at worst on sample 1 but did not resolve 0.1 LSB at
-       every condition and took 33 to 45 CPU minutes a sample (design
-       failures, entry 32). It has not been run on the present design.
+       (``make mismatch``). A draft sized for CI, run on the eight
+       samples of the present design (run D2), read every residual within
+       1.4 LSB but resolved all four conditions to 0.1 LSB on one sample
+       only, could not trim sample 3, and took 31 to 38 CPU minutes a
+       sample (design failures, entry 32).
    * - noise
      - 1.71 LSB at ff_hot in R7 (1.73 in R6), an estimate from .noise. The
        common-mode noise of the CDS samples dominates. Larger CMFB sense

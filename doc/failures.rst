@@ -659,9 +659,36 @@ the plan allows. Against 1e-4 the trim setting held (3 in both on sample
 2), the residual at 80 C and 1.08 V read +0.304 against +0.349 LSB, but
 at -20 C and 1.32 V the trim-mode residue moved by 117 uV (0.24 LSB).
 
-The draft is kept on the branch offset-bench-draft and the offset bench
-stays outside sign-off, so the residual offset row still has no figure in
-CI. The next attempt reads the trim-mode residue first, straight after
+The draft was then run on all eight samples on the present circuits
+(run D2, `signoff sim` of the draft from the designing configuration,
+alone on the machine, 36 minutes of wall time). The following table
+gives each condition's residual in LSB, with the width of its threshold
+bracket in parentheses where it is over 0.1 LSB.
+
+======  =====  ================  ================  ================  ================
+Sample  Trim   -20 C, 1.32 V     -20 C, 1.08 V     80 C, 1.32 V      80 C, 1.08 V
+======  =====  ================  ================  ================  ================
+1       7      +1.328            +0.876            +1.381            +1.335 (0.141)
+2       3      failed            +0.362            -0.679            +0.304
+3       none   not run           not run           not run           not run
+4       4      -1.065            +1.223 (0.504)    -0.982 (0.159)    +0.649 (0.247)
+5       -2     -0.137            -1.355            -0.673            -1.016
+6       6      +0.363            -0.470            +0.466            -0.070 (0.137)
+7       8      +0.597            -0.487            +0.854            +0.099 (0.300)
+8       0      +0.147            -0.352 (0.269)    +0.415            -0.291
+======  =====  ================  ================  ================  ================
+
+Only sample 5 gave the figure (1.355 LSB). Every residual that was read
+lies within 1.4 LSB, but seven brackets are wider than 0.1 LSB, sample
+2's bracket at -20 C and 1.32 V contradicted itself as in D1, and sample
+3, whose summing-node error is about 230 uV, could not be trimmed: strobe
+j of its trim-mode conversion sees the offset less j e, so the strobe
+search landed about ten trim steps off and the walk of four whole
+conversions did not reach the setting where the last strobe changes. A
+sample took 31 to 38 CPU minutes (5.0 to 9.5 us a transient at 50 to
+59 s of one thread per microsecond). The draft is kept on the branch
+offset-bench-draft and the offset bench stays outside sign-off, so the
+residual offset row still has no figure in CI. The next attempt reads the trim-mode residue first, straight after
 the reset on the full reference, brackets the threshold after that with
 the first conversions after the span moves left out, keeps 1e-4 for the
 residue where 1e-3 moved it, and follows the new trim mode through the

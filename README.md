@@ -42,7 +42,7 @@ corners or samples.
 | CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R8 | met |
 | Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R8 | met |
 | Halving ratio | at most 0.1 % | 0.1987 % | tt, sample 16 (20 samples 0.028 to 0.199 %, 7 above 0.1 %) | R8 | not met |
-| Residual offset | at most 1.5 LSB | no figure: the bench runs outside CI | tt, 8 samples | | not met |
+| Residual offset | at most 1.5 LSB | no figure in sign-off: the bench runs outside CI; a draft read 1.381 LSB at worst where it resolved, and all four conditions on only one of eight samples | tt, 8 samples | D2 | not met |
 | Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R8 | met |
 | Start-up | at most 5 us | 1.286 us | ss_cold and ff_hot (1.285 us elsewhere) | R8 | met |
 | DNL | at most 0.9 LSB | 3.14 LSB | tt, mismatch sample 3 (1.31 ss_hot, 1.13 ff_cold, 0.38 ss_cold, ff_hot, tt nominal and sample 19), model | R8 | not met |
@@ -265,5 +265,6 @@ The runs named in this section and in the design failures entries 31 to
 | Q17, Q18 | the power deck at tt at reltol 1e-4 and 1e-3, same circuits | schematic |
 | Q19 to Q26 | the transfer bench's trim and three centres in one steered transient, at two tolerances, same circuits | schematic |
 | G1 to G10 | the nominal column at every corner before and after the phase generator change, waveforms of its phases | schematic |
-| D1 | `signoff sim` of the offset bench draft on two samples at tt (branch offset-bench-draft) | schematic |
+| D1 | `signoff sim` of the offset bench draft on two samples at tt, while the phase generator was changing | schematic |
+| D2 | `signoff sim` of the offset bench draft (branch offset-bench-draft) on all eight samples at tt, on the circuits of R8, 16:56 to 17:32 | schematic |
 | L1 | the power deck at tt with the extracted integrator in place of the schematic one | extracted integrator |
