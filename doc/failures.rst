@@ -737,3 +737,42 @@ its INL from 3.36 to 3.61 LSB, with that sample's summing-node error at
 on reltol 1e-3 (entry 31), and the rest came with the new phase
 generator or the bench's pad capacitance; which of them moved it has not
 been traced.
+
+34. State at the start of the first conversions after the reset
+-----------------------------------------------------------------
+
+The first conversion after the reset reads 0.7 to 0.9 LSB below the next
+ones at tt (entry 29). A steered run on R8's circuits (run C1, tt,
+nominal netlist, trim setting 6, the gain-corrected centre of 1008
+converted four times after the reset at reltol 1e-3) read the states
+2 ns before each conversion starts, as the following table gives.
+
+==============================  ===========  ===========  ===========  ===========
+State                           Conv. 0      Conv. 1      Conv. 2      Conv. 3
+==============================  ===========  ===========  ===========  ===========
+CAZ, differential               0.2 uV       37.0 uV      59.6 uV      80.1 uV
+Cu, differential                0.1 uV       36.9 uV      59.6 uV      80.0 uV
+summing nodes, differential     0.0 uV       -14.5 uV     -16.6 uV     -18.9 uV
+output common mode              451.52 mV    449.26 mV    449.28 mV    449.25 mV
+CMFB sense plates, diff.        0.0 uV       5.9 uV       8.3 uV       10.4 uV
+CF, each side                   1.59 mV      -9.5, -1.0   -9.2, -1.0   -9.4, -1.0
+                                             uV           uV           uV
+preamplifier output, diff.      8.65 mV      9.45 mV      9.48 mV      9.49 mV
+code and last residue           1007,        1007,        1007,        1007,
+                                -1302 uV     -908 uV      -889 uV      -871 uV
+==============================  ===========  ===========  ===========  ===========
+
+Two states differ. The null does not stand where the conversions take
+it: the reset leaves CAZ and Cu at 0.2 uV, and the update of each
+conversion moves them by 37, 23 and 20 uV, so the null is still walking
+three conversions later, and the residue with it by about 18 uV a
+conversion. The output common mode starts conversion 0 2.3 mV above the
+level that the conversions hold, so it settles during the CDS samples of
+cycle 0 and 1, which take the pixel's reset and signal levels on
+different sides. The residue of conversion 0 stands 394 uV (0.8 LSB)
+below that of conversion 1, far more than the null's 37 uV at the
+auxiliary pair's input (about 4 uV at the main input) can give, so the
+common mode is the stronger suspect; neither is confirmed yet. The next
+step is a run that holds the common-mode loop as in a conversion during
+the end of the reset, and one whose reset ends with the null's update of
+a conversion, each compared with this one.

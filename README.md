@@ -254,7 +254,7 @@ CI about 470 CPU-minutes, near 60 minutes on 8 cores; that is an
 estimate from the ratio, not a run.
 
 The runs named in this section and in the design failures entries 31 to
-33 are the following.
+34 are the following.
 
 | Run | What was run | Netlist |
 |---|---|---|
@@ -268,3 +268,4 @@ The runs named in this section and in the design failures entries 31 to
 | D1 | `signoff sim` of the offset bench draft on two samples at tt, while the phase generator was changing | schematic |
 | D2 | `signoff sim` of the offset bench draft (branch offset-bench-draft) on all eight samples at tt, on the circuits of R8, 16:56 to 17:32 | schematic |
 | L1 | the power deck at tt with the extracted integrator in place of the schematic one | extracted integrator |
+| C1 | a steered run at tt on R8's circuits, the states of the null, the common-mode loop, CF and the comparator before each of four conversions after the reset (design failures, entry 34) | schematic |
