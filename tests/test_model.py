@@ -247,7 +247,13 @@ def test_mismatch_header_takes_the_mismatch_sections():
 # The model itself
 # ---------------------------------------------------------------------------
 
-needs_model = pytest.mark.skipif(not (ROOT / model.MODEL).exists(), reason="make build compiles the model")
+@pytest.fixture
+def compiled_model():
+    # A missing model fails these tests rather than skipping them: make build compiles it.
+    assert (ROOT / model.MODEL).exists(), f"{model.MODEL} is missing: run make build first"
+
+
+needs_model = pytest.mark.usefixtures("compiled_model")
 
 
 @needs_model
