@@ -34,6 +34,11 @@ SAMPLE = (1, {"line": "v(xdut.xcol.xint.csr_top) - v(pix_src)",
 SPAN = 0.25 / 16
 RESOLUTION_LSB = 0.1
 
+# The residues keep reltol 1e-4 where the macro bench runs at 1e-3: at -20 C
+# and 1.32 V a trim-mode residue moved by 117 uV (0.24 LSB) at 1e-3
+# (design failures, entry 32).
+RELTOL = 1e-4
+
 
 class Strobes:
     """Strobe by strobe through a trim-mode conversion, the trim set before each."""
@@ -110,7 +115,7 @@ def residual(column, setting):
 def condition(setup, setting, temp, vdd):
     name = f"residual_{'m' if temp < 0 else 'p'}{abs(temp)}c_{round(vdd * 100)}"
     column = Column(setup.subfolder(name), name, trim_mode=True, temp=temp, vdd=vdd, span=SPAN,
-                    probes=SAMPLE_PROBES)
+                    probes=SAMPLE_PROBES, reltol=RELTOL)
     try:
         return name, residual(column, setting)
     finally:
@@ -122,7 +127,7 @@ def main():
 
     # -- trim at 27 C and 1.2 V, and the residual there ---------------------------
     column = Column(setup.subfolder("trim"), "trim", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN,
-                    probes=SAMPLE_PROBES)
+                    probes=SAMPLE_PROBES, reltol=RELTOL)
     try:
         setting = trim_on_last_strobes(column)
         results = {"residual_p27c_120": residual(column, setting)}

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from esphal.conversion import Column, trim_column
 from esphal.ngspice import Setup
 
-from offset import SPAN, TRIM_TEMP, TRIM_VDD, residual
+from offset import RELTOL, SPAN, TRIM_TEMP, TRIM_VDD, residual
 
 
 def main():
@@ -29,7 +29,7 @@ def main():
     print(f"trim_setting = {found.setting}")
     print(f"trim_code = {found.code}")
 
-    column = Column(setup, "residual", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN)
+    column = Column(setup, "residual", trim_mode=True, temp=TRIM_TEMP, vdd=TRIM_VDD, span=SPAN, reltol=RELTOL)
     try:
         offset, resolution, _ = residual(column, found.setting)
     finally:

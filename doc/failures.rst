@@ -657,7 +657,8 @@ on sample 2 one of them contradicted another (low at -803 uV, high at
 -822 uV). A sample took 33 to 45 CPU minutes at 1e-3, about twice what
 the plan allows. Against 1e-4 the trim setting held (3 in both on sample
 2), the residual at 80 C and 1.08 V read +0.304 against +0.349 LSB, but
-at -20 C and 1.32 V the trim-mode residue moved by 117 uV (0.24 LSB).
+at -20 C and 1.32 V the trim-mode residue moved by 117 uV (0.24 LSB), so
+the offset bench outside CI and `make trim` keep 1e-4 for their residues.
 
 The draft was then run on all eight samples on the present circuits
 (run D2, `signoff sim` of the draft from the designing configuration,

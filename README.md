@@ -184,7 +184,9 @@ The layout follows one block per folder level.
 
 ## 5. Run time
 
-Every column transient runs at reltol 1e-3, which the macro bench sets.
+Every column transient in CI runs at reltol 1e-3, which the macro bench
+sets; the offset bench outside CI and `make trim` keep 1e-4 for their
+residues (design failures, entry 32).
 A tolerance study compared each of them with 1e-4 on the nominal netlist
 and mismatch sample 16 at tt and ss_cold, and on the nominal netlist at
 ss_hot and ff_hot (design failures, entry 31). At tt the halving ratios
