@@ -777,3 +777,16 @@ common mode is the stronger suspect; neither is confirmed yet. The next
 step is a run that holds the common-mode loop as in a conversion during
 the end of the reset, and one whose reset ends with the null's update of
 a conversion, each compared with this one.
+
+35. Transfer bench without its comparator's buffer cell
+--------------------------------------------------------
+
+The first `make typical` after the phase generator change (run T12's
+predecessor at 15:16) printed its nine codes but no model figure, and
+sign-off took none of its rows. The comparator's block run drives its
+strobe with a kit buf_2, which sign-off had included only because the
+old phase generator used one. The block run stopped on an unknown
+subcircuit, and the bench's note quoted ngspice's error line, which
+voids a run. The buf_2 is now in the transfer bench's cell list, and a
+failed model writes its error to model_failure.txt in the run folder and
+prints a plain note; run T12 and R8 then gave every transfer figure.
