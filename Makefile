@@ -111,7 +111,7 @@ mismatch: build
 	signoff sim benches/extra.toml offset --corner tt --samples $(SEEDS)
 
 comparator: build
-	signoff sim benches/extra.toml comparator
+	signoff sim $(CONFIG) comparator
 
 # The model bench at one corner, then its DNL and INL plots into doc/.
 model: build

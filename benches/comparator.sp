@@ -74,7 +74,9 @@ destroy all
 *-- offset at each trim setting ----------------------------------------
 * Bisection of the differential input on the first strobe, read 20 ns
 * after it. A decision still open then counts as low. With table=0 only
-* the fine steps around zero are found, for mismatch runs.
+* the fine steps around zero are found, for mismatch runs. The largest
+* step is 0.1 ns because at ss_hot a step on the strobe edge otherwise
+* stopped with "timestep too small" at node iref.
 if $table_text gt 0.5
   compose settings values 0 1 (-1) 2 (-2) 8 15 16 17 (-16) 31 (-31)
 else
@@ -110,7 +112,7 @@ while index < count
     let minus = $common_text - middle / 2
     alter vinp dc = plus
     alter vinn dc = minus
-    tran 1n 31n
+    tran 1n 31n 0 0.1n
     meas tran qlevel find v(q) at=30n
     set qtext = "$&qlevel"
     destroy all

@@ -48,7 +48,7 @@ TIGHT_CORNERS = {("ss", -20), ("ff", -20), ("ff", 80)}
 TIGHT_RELTOL = 1e-4
 
 TABLE_END = "*-- decision time and current"
-BISECTION_STEP = "tran 1n 31n"
+BISECTION_STEP = "tran 1n 31n 0 0.1n"
 COMPARATOR_SETTINGS = [1, 2, 8, 15, 16, 17, 31, -1, -2, -16, -31]
 
 
@@ -124,14 +124,12 @@ def comparator_run(setup):
     """The comparator bench's offset and trim table at the setup's corner, in mV.
 
     The bench is cut after its trim table, because its decision-time runs
-    are not needed here. Each bisection step runs with a 0.1 ns largest
-    time step: at ss_hot one of them stopped in "timestep too small" at
-    node iref on the strobe edge, which left that step's decision stale.
+    are not needed here.
     """
     body = (ngspice.ROOT / "benches/comparator.sp").read_text()
     if TABLE_END not in body or BISECTION_STEP not in body:
         raise RecordError("the comparator bench no longer has the trim table and bisection step read here")
-    body = body[:body.index(TABLE_END)].replace(BISECTION_STEP, BISECTION_STEP + " 0 0.1n") + ".endc\n"
+    body = body[:body.index(TABLE_END)] + ".endc\n"
     return ngspice.run(setup, "comparator", ngspice.deck(setup, "esphal comparator offset and trim", body))
 
 
