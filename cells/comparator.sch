@@ -111,12 +111,12 @@ C {lab_pin.sym} 820 450 0 0 {name=l59 lab=trim}
 C {lab_pin.sym} 780 420 0 0 {name=l60 lab=t0_b}
 C {lab_pin.sym} 820 390 0 0 {name=l61 lab=fine0}
 C {lab_pin.sym} 840 420 0 0 {name=l62 lab=vdd}
-C {symbols/lv_pmos.sym} 1200 420 0 0 {name=MPC0 w=1.52418u l=8u ng=3 as=3.455e-13 ad=3.455e-13 ps=3.39224u pd=3.39224u model=sg13_lv_pmos spiceprefix=X}
+C {symbols/lv_pmos.sym} 1200 420 0 0 {name=MPC0 w=1.824u l=8u ng=3 as=4.134e-13 ad=4.134e-13 ps=3.792u pd=3.792u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l63 lab=coarse0}
 C {lab_pin.sym} 1180 420 0 0 {name=l64 lab=ptrim}
 C {lab_pin.sym} 1220 390 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1240 420 0 0 {name=l66 lab=vdd}
-T {coarse trim: 2.67 unit} 1250 456 0 0 0.12 0.12 {layer=8}
+T {coarse trim: 3.2 unit, so setting 31 reaches 16 mV at every corner} 1250 456 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_pmos.sym} 1600 420 0 0 {name=MPCS0 w=500n l=130n ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 450 0 0 {name=l67 lab=coarse}
 C {lab_pin.sym} 1580 420 0 0 {name=l68 lab=t0_b}
@@ -133,12 +133,12 @@ C {lab_pin.sym} 2420 450 0 0 {name=l75 lab=trim}
 C {lab_pin.sym} 2380 420 0 0 {name=l76 lab=t1_b}
 C {lab_pin.sym} 2420 390 0 0 {name=l77 lab=fine1}
 C {lab_pin.sym} 2440 420 0 0 {name=l78 lab=vdd}
-C {symbols/lv_pmos.sym} 2800 420 0 0 {name=MPC1 w=3.04836u l=8u ng=5 as=6.219e-13 ad=6.219e-13 ps=5.69803u pd=5.69803u model=sg13_lv_pmos spiceprefix=X}
+C {symbols/lv_pmos.sym} 2800 420 0 0 {name=MPC1 w=3.648u l=8u ng=5 as=7.442e-13 ad=7.442e-13 ps=6.4176u pd=6.4176u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 450 0 0 {name=l79 lab=coarse1}
 C {lab_pin.sym} 2780 420 0 0 {name=l80 lab=ptrim}
 C {lab_pin.sym} 2820 390 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 2840 420 0 0 {name=l82 lab=vdd}
-T {coarse trim: 5.35 unit} 2850 456 0 0 0.12 0.12 {layer=8}
+T {coarse trim: 6.4 unit} 2850 456 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_pmos.sym} 0 580 0 0 {name=MPCS1 w=500n l=130n ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 610 0 0 {name=l83 lab=coarse}
 C {lab_pin.sym} -20 580 0 0 {name=l84 lab=t1_b}
@@ -155,12 +155,12 @@ C {lab_pin.sym} 820 610 0 0 {name=l91 lab=trim}
 C {lab_pin.sym} 780 580 0 0 {name=l92 lab=t2_b}
 C {lab_pin.sym} 820 550 0 0 {name=l93 lab=fine2}
 C {lab_pin.sym} 840 580 0 0 {name=l94 lab=vdd}
-C {symbols/lv_pmos.sym} 1200 580 0 0 {name=MPC2 w=6.09672u l=8u ng=11 as=1.131e-12 ad=1.131e-12 ps=10.731u pd=10.731u model=sg13_lv_pmos spiceprefix=X}
+C {symbols/lv_pmos.sym} 1200 580 0 0 {name=MPC2 w=7.296u l=8u ng=11 as=1.353e-12 ad=1.353e-12 ps=12.0393u pd=12.0393u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 610 0 0 {name=l95 lab=coarse2}
 C {lab_pin.sym} 1180 580 0 0 {name=l96 lab=ptrim}
 C {lab_pin.sym} 1220 550 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 1240 580 0 0 {name=l98 lab=vdd}
-T {coarse trim: 10.7 unit} 1250 616 0 0 0.12 0.12 {layer=8}
+T {coarse trim: 12.8 unit} 1250 616 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_pmos.sym} 1600 580 0 0 {name=MPCS2 w=500n l=130n ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 610 0 0 {name=l99 lab=coarse}
 C {lab_pin.sym} 1580 580 0 0 {name=l100 lab=t2_b}
@@ -177,12 +177,12 @@ C {lab_pin.sym} 2420 610 0 0 {name=l107 lab=trim}
 C {lab_pin.sym} 2380 580 0 0 {name=l108 lab=t3_b}
 C {lab_pin.sym} 2420 550 0 0 {name=l109 lab=fine3}
 C {lab_pin.sym} 2440 580 0 0 {name=l110 lab=vdd}
-C {symbols/lv_pmos.sym} 2800 580 0 0 {name=MPC3 w=12.1934u l=8u ng=21 as=2.172e-12 ad=2.172e-12 ps=20.2541u pd=20.2541u model=sg13_lv_pmos spiceprefix=X}
+C {symbols/lv_pmos.sym} 2800 580 0 0 {name=MPC3 w=14.592u l=8u ng=21 as=2.599e-12 ad=2.599e-12 ps=22.7669u pd=22.7669u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 610 0 0 {name=l111 lab=coarse3}
 C {lab_pin.sym} 2780 580 0 0 {name=l112 lab=ptrim}
 C {lab_pin.sym} 2820 550 0 0 {name=l113 lab=vdd}
 C {lab_pin.sym} 2840 580 0 0 {name=l114 lab=vdd}
-T {coarse trim: 21.4 unit} 2850 616 0 0 0.12 0.12 {layer=8}
+T {coarse trim: 25.6 unit} 2850 616 0 0 0.12 0.12 {layer=8}
 C {symbols/lv_pmos.sym} 0 740 0 0 {name=MPCS3 w=500n l=130n ng=1 as=1.7e-13 ad=1.7e-13 ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l115 lab=coarse}
 C {lab_pin.sym} -20 740 0 0 {name=l116 lab=t3_b}

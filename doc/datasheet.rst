@@ -67,7 +67,7 @@ budgets at tt.
      - part of the integrator's 350 uA
    * - comparator
      - preamplifier, StrongARM latch, SR output latch, 6-bit current trim
-       of +/-16 mV
+       of at least +/-16 mV at every corner
      - 50 uA
    * - reference_buffer
      - class-AB unity-gain buffer, one each for VREFP, VREFN and VCM
@@ -353,6 +353,40 @@ only the column's offset and the code is 0 or 1023 by its sign. The
 production trim bisects TRIM on the last strobe (the code's LSB), and in
 silicon decides each step on a majority of 16 conversions.
 
+TRIM is sign and magnitude. Settings 1 to 16 move the comparator's
+threshold in fine steps, 0.21 to 0.24 mV on average over the sixteen,
+and settings 17 to 31 in coarse steps of 0.74 to 1.0 mV. The comparator
+bench (run K2, schematic) printed the following shifts from setting 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Setting
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - +16
+     - 3.644 mV
+     - 3.784 mV
+     - 3.387 mV
+     - 3.449 mV
+     - 3.735 mV
+   * - +31
+     - 17.822 mV
+     - 18.689 mV
+     - 16.718 mV
+     - 16.773 mV
+     - 18.146 mV
+   * - -31
+     - -17.822 mV
+     - -18.689 mV
+     - -16.724 mV
+     - -16.773 mV
+     - -18.152 mV
+
 4. Results
 ----------
 
@@ -371,6 +405,17 @@ model, or the sequencer's RTL and routed netlist.
    * - Run
      - What was run
      - Netlist
+   * - K1, K2
+     - ``signoff sim`` of the comparator bench at every corner before
+       (K1) and after (K2) the coarse trim sources were widened,
+       2026-12-22
+     - schematic
+   * - K3
+     - a DC sweep of the comparator alone with its bias at eleven
+       conditions, the threshold read where the preamplifier's outputs
+       cross, with ammeters in the replica's difference current and the
+       trim current, on the circuits of K1, 2026-12-22
+     - schematic
    * - R8
      - ``.ci/run`` in a clean clone of commit 8143175 with an empty HOME,
        both configurations, started on 2026-12-21 at 16:02 UTC on this
@@ -574,6 +619,13 @@ printed and gate nothing.
      - schematic
      -
      - not met, not run in CI
+   * - trim_range
+     - 16 mV min
+     - 16.718 mV
+     - ss_cold
+     - schematic
+     - K2
+     - met
    * - buffer_phase_margin
      - 45 deg min
      - 46.53 deg
@@ -1327,12 +1379,6 @@ The faults below were found in the benches and are not mended yet.
 
    * - Fault
      - Effect
-   * - comparator bench step
-     - In the comparator's own bench (outside CI) one bisection step at
-       ss_hot stops with "timestep too small" at node ``iref``, and the
-       bisection carries on with a stale decision (trim step 16 reads
-       3.778 mV against 3.784 mV with a 0.1 ns largest step). The model's
-       copy of that bench runs with the 0.1 ns step.
    * - halving node read
      - The halving bench reads the summing-node error 1 ns before each
        dump phase ends, so the step that the dump switches leave when they

@@ -331,3 +331,10 @@ entered as below, with the test or run that covers each.
        sees a fixed voltage, so each step moves 4 to 5 % over temperature.
      - comparator bench (make comparator); offset bench over 8 samples
        (make mismatch)
+   * - T14
+     - The trim reached 15.2 mV at ss_cold and 15.5 mV at ff_cold
+       against 16 mV.
+     - blocks the trim range row
+     - Coarse sources at 3.2 fine units per weight, for 16.7 mV or more
+       at every corner.
+     - comparator bench at every corner

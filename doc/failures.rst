@@ -790,3 +790,53 @@ subcircuit, and the bench's note quoted ngspice's error line, which
 voids a run. The buf_2 is now in the transfer bench's cell list, and a
 failed model writes its error to model_failure.txt in the run folder and
 prints a plain note; run T12 and R8 then gave every transfer figure.
+
+36. Comparator trim short of 16 mV at the cold corners
+------------------------------------------------------
+
+The comparator's trim must move its threshold by 16 mV at settings +31
+and -31 at every corner. Once the comparator bench ran in sign-off (run
+K1), the smaller shift read 15.155 mV at ss_cold and 15.466 mV at
+ff_cold, against 16.223 mV at tt, 16.589 mV at ff_hot and 16.913 mV at
+ss_hot.
+
+The reach is the voltage V0 that the bench current's share sets across
+R0, times the replica's transconductance over the preamplifier's, times
+the mirror ratio from the replica's difference current to the trim
+sources (71 units over MPU's 11 at setting 31). A DC sweep of the
+comparator alone (run K3) read each factor, with the threshold taken
+where the preamplifier's outputs cross. The following table gives them.
+
+=========  ========  ===============  ============  ============
+Corner     V0 (mV)   gm ratio         Mirror ratio  Reach (mV)
+=========  ========  ===============  ============  ============
+tt         9.88      0.243            6.78          16.26
+ss_hot     10.75     0.238            6.60          16.91
+ss_cold    10.09     0.230            6.53          15.13
+ff_cold    9.07      0.244            6.99          15.48
+ff_hot     9.43      0.253            7.00          16.69
+=========  ========  ===============  ============  ============
+
+V0 follows the rppd's corner and temperature. The mirror ratio departs
+from the ideal 6.45 because its long-channel devices sit at different
+drain voltages. At ss_cold MPU's source-drain voltage is 0.53 V against
+0.32 to 0.37 V on the trim sources, and at ff_cold 0.43 V against 0.62
+to 0.66 V. The gm ratio, 0.25 by design, reads 0.230 at ss_cold. The
+replica's drains stand 48 mV apart there (rep_a on MNU's diode, rep_b on
+MNRB's), and its gates sit at 0.51 V against the preamplifier's 0.45 V,
+which leaves its tail less headroom at 1.08 V. Together the three spread
+the reach by about 10 % about the 16.2 mV at tt, which had 1 % of margin.
+
+The coarse sources now carry 3.2 fine units for each unit of their
+binary weight, in place of 2.67, so setting 31 carries 79 units in place
+of 71. Settings 0 to 16 carry the same current as before. Run K2 read
+16.718 mV at ss_cold, 16.773 mV at ff_cold, 17.822 mV at tt, 18.146 mV
+at ff_hot and 18.689 mV at ss_hot. The fine steps and the offset at
+setting 0 kept their values within the bisection's 20 uV, and the step
+from setting 16 to 17 is now 0.74 to 1.0 mV. The transfer bench trims to
+settings 6 and 7 at tt and the eight offset samples of run D2 to -2 to
+8, all in the fine range, where no coarse source carries current, so the
+offset bench was not run again. The spread itself stays. Evening out the
+mirror's drain voltages and the replica's common mode would also take
+part of the trim's drift over supply and temperature, which the residual
+offset carries.

@@ -43,6 +43,7 @@ corners or samples.
 | Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R8 | met |
 | Halving ratio | at most 0.1 % | 0.1987 % | tt, sample 16 (20 samples 0.028 to 0.199 %, 7 above 0.1 %) | R8 | not met |
 | Residual offset | at most 1.5 LSB | no figure in sign-off: the bench runs outside CI; a draft read 1.381 LSB at worst where it resolved, and all four conditions on only one of eight samples | tt, 8 samples | D2 | not met |
+| Comparator trim range | at least 16 mV | 16.718 mV | ss_cold (16.773 ff_cold, 17.822 tt, 18.146 ff_hot, 18.689 ss_hot) | K2 | met |
 | Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R8 | met |
 | Start-up | at most 5 us | 1.286 us | ss_cold and ff_hot (1.285 us elsewhere) | R8 | met |
 | DNL | at most 0.9 LSB | 3.14 LSB | tt, mismatch sample 3 (1.31 ss_hot, 1.13 ff_cold, 0.38 ss_cold, ff_hot, tt nominal and sample 19), model | R8 | not met |
@@ -256,7 +257,7 @@ CI about 470 CPU-minutes, near 60 minutes on 8 cores; that is an
 estimate from the ratio, not a run.
 
 The runs named in this section and in the design failures entries 31 to
-34 are the following.
+36 are the following.
 
 | Run | What was run | Netlist |
 |---|---|---|
@@ -270,4 +271,6 @@ The runs named in this section and in the design failures entries 31 to
 | D1 | `signoff sim` of the offset bench draft on two samples at tt, while the phase generator was changing | schematic |
 | D2 | `signoff sim` of the offset bench draft (branch offset-bench-draft) on all eight samples at tt, on the circuits of R8, 16:56 to 17:32 | schematic |
 | L1 | the power deck at tt with the extracted integrator in place of the schematic one | extracted integrator |
+| K1, K2 | `signoff sim` of the comparator bench at every corner, before (K1) and after (K2) the coarse trim sources were widened | schematic |
+| K3 | a DC sweep of the comparator alone with its bias at eleven conditions, the threshold read where the preamplifier's outputs cross, with ammeters in the replica's difference current and the trim current, on K1's circuits (design failures, entry 36) | schematic |
 | C1 | a steered run at tt on R8's circuits, the states of the null, the common-mode loop, CF and the comparator before each of four conversions after the reset (design failures, entry 34) | schematic |
