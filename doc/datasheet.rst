@@ -340,18 +340,21 @@ cycle into the next conversion, and VALID is high for one clock cycle.
 
 While RST_N is low the null loop is closed through both phases with CAZ
 and Cu on the auxiliary gates, so the first update of the null is a full
-one. The testbenches start from a 200 ns supply ramp and hold reset for
-the first 16 cycles (2 us), about eight time constants of the null loop at
-ss_hot.
-RST_N is released in phase 1 of cycle 0, and the first conversion after
-reset is valid. In conversion, CAZ takes about 1/16 of each measured
+one. RST_N must be held low for at least 16 cycles (2 us) after the
+supply is within its range, about eight time constants of the null loop
+at ss_hot, and is released in phase 1 of cycle 0. With RST_N held 16
+cycles after the supply is up, the first conversion at tt reads as the
+next, and at ss_cold it reads low. The testbenches start from a 200 ns
+supply ramp and hold RST_N low for the first 16 cycles from the start of
+the ramp. In conversion, CAZ takes about 1/16 of each measured
 correction, so the null's frozen noise is averaged over about 30
 conversions.
 
 In trim mode A is charged from VCM on both plates, so every strobe sees
 only the column's offset and the code is 0 or 1023 by its sign. The
 production trim bisects TRIM on the last strobe (the code's LSB), and in
-silicon decides each step on a majority of 16 conversions.
+silicon decides each step on a majority of 16 conversions. The conversion
+during which TRIM_MODE changes mixes both modes and is discarded.
 
 TRIM is sign and magnitude. Settings 1 to 16 move the comparator's
 threshold in fine steps, 0.21 to 0.24 mV on average over the sixteen,
@@ -555,14 +558,16 @@ printed and gate nothing.
      - tt
      - schematic
      - R6
-     - not met
+     - not met, and by more with the drawn integrator in the column
    * - transfer_error
      - 2 LSB max
      - 47 LSB
      - ss_cold
      - schematic
      - R6
-     - not met, no figure taken at ff_cold and ff_hot
+     - not met, no figure taken at ff_cold and ff_hot; with the drawn
+       integrator in the column, where the row is specified, it fails at
+       tt, ss_cold and ff_hot, the corners run
    * - model_agreement
      - 1 LSB max
      - 116 LSB
@@ -590,7 +595,9 @@ printed and gate nothing.
      - ff_hot
      - schematic
      - R6
-     - not met
+     - not met; on the drawn integrator, where the row is specified, it
+       fails at every corner in the sampling and hold networks, by far
+       more than on the schematic
    * - cmfb_phase_margin
      - 45 deg min
      - 71.59 deg
@@ -639,7 +646,8 @@ printed and gate nothing.
      - ff_cold
      - schematic
      - R6
-     - met at four corners, no figure at tt
+     - met at four corners, no figure at tt; the figure reads the
+       release of the bench's reset
    * - dnl
      - 0.9 LSB max
      - 1.93 LSB
@@ -711,8 +719,12 @@ printed and gate nothing.
      - R6
      - met
 
-The noise figures are estimates from .noise of each event's network,
-because ngspice has no periodic noise analysis. The model rows take their
+The start-up bench ramps the supply in 1 us and releases RST_N at 2 us,
+and its figure is read from 90 % of the ramp, so it reads the release of
+the reset, not the circuit's settling. The drawn integrator's own
+configuration judges only the OTA's DC gain. The noise figures are
+estimates from .noise of each event's network, because ngspice has no
+periodic noise analysis. The model rows take their
 block parameters from the schematic (Section 5). The logic and flow rows
 have no process corner. The flow times its own slow and fast Liberty
 corners, and its violations do not include the 15 density and coverage
@@ -1239,7 +1251,12 @@ The drawn block's figures are given below.
 
 The column benches still simulate the schematic integrator with its
 estimated wire loads. Only the drawn integrator's own gain bench runs on
-the extracted netlist.
+the extracted netlist. With the drawn integrator in the column, the
+every-corner transfer row fails at tt, ss_cold and ff_hot (the corners
+run), and the typical row fails by more than on the schematic. The phase
+margin of the integrating loop fails on the drawn integrator at every
+corner, in the unity-gain sampling and the bit-cycle hold networks, by
+far more than on the schematic.
 
 10. Planted faults
 ------------------
@@ -1303,20 +1320,26 @@ reason, and the design failures document gives the attempts.
        gain, 1008 reads 1006 as the first conversion after the reset and
        six other centres read one code low. R6's offset of two codes high
        went with the halving repair (design failures, entries 27 and 29).
+       With the drawn integrator in the column the row fails by more.
    * - transfer_error
      - 5 LSB at ss_cold in R7 (as in T3), 3 LSB at ss_hot and 2 LSB at
        tt, ff_cold and ff_hot, where R6 read 47 LSB at ss_cold: 512 reads 507 and
        1008 reads 1004 after the pixel switches were widened (design
-       failures, entry 28).
+       failures, entry 28). These are the schematic's figures. With the
+       drawn integrator in the column, where the row is specified, it
+       fails at tt, ss_cold and ff_hot, the corners run.
    * - model_agreement
      - 5 LSB at ss_cold in R7, 2 LSB at ss_hot and ff_hot, and 1 LSB
        (met) at tt and ff_cold. The model
        takes its parameters from one conversion of 0.3 V and does not
        follow the slow corner's remaining mid-scale error.
    * - ota_phase_margin
-     - 59.45 deg at ff_hot in R7 (as in O1), in the unity-gain sampling network
-       (59.82 deg in R6, before the pixel switches were widened). The
-       row read 60.96 deg before the CMFB sense capacitors were enlarged
+     - On the drawn integrator, where the row is specified, it fails at
+       every corner, in the unity-gain sampling and the bit-cycle hold
+       networks, by far more than on the schematic. The schematic reads
+       59.45 deg at ff_hot in R7 (as in O1), in the unity-gain sampling
+       network (59.82 deg in R6, before the pixel switches were widened),
+       and read 60.96 deg before the CMFB sense capacitors were enlarged
        for noise.
    * - halving_ratio
      - 0.1832 % on sample 16 in R7 (0.183 % in H2), with 7 of 20 samples above 0.1 % and
@@ -1358,9 +1381,10 @@ The parts below are not built or not run yet.
      - ``signoff/esphal.toml`` has no layout key for the integrator, so
        every column bench simulates the schematic integrator with its
        estimated wire loads, and the every-corner transfer row is judged
-       on the schematic. The extracted integrator (2004 capacitors) would
-       slow the column transients, and CI already runs near its time
-       limit.
+       on the schematic. With the drawn integrator in the column that row
+       fails at tt, ss_cold and ff_hot (the corners run), and the typical
+       row fails by more than on the schematic. The extracted integrator
+       (2004 capacitors) also slows the column transients.
    * - mismatch records
      - ``make mismatch SEEDS=20`` (the transfer and offset benches over 20
        samples) and ``make null`` on the worst halving sample were not run

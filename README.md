@@ -34,18 +34,18 @@ corners or samples.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 1 LSB (1008 reads 1007, five centres one code low) | tt | R8 | not met |
-| Transfer error, every corner | at most 2 LSB | 5 LSB | ss_cold (3 ss_hot, 2 ff_cold and ff_hot, 1 tt) | R8 | not met |
+| Transfer error, typical | at most 0.75 LSB | 1 LSB on the schematic (1008 reads 1007, five centres one code low); fails by more with the drawn integrator in the column | tt | R8 | not met |
+| Transfer error, every corner | at most 2 LSB | fails with the drawn integrator in the column at tt, ss_cold and ff_hot, the corners run; 5 LSB on the schematic | ss_cold on the schematic (3 ss_hot, 2 ff_cold and ff_hot, 1 tt) | R8 | not met |
 | Model agreement | at most 1 LSB | 6 LSB | ss_cold (2 at every other corner), model | R8 | not met |
 | OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R8 | met |
-| OTA phase margin | at least 60 deg | 59.45 deg | ff_hot, unity-gain sampling network (60.32 or more elsewhere) | R8 | not met |
+| OTA phase margin | at least 60 deg | fails on the drawn integrator at every corner, in the unity-gain sampling and bit-cycle hold networks, by far more than on the schematic; 59.45 deg on the schematic | ff_hot on the schematic, unity-gain sampling network (60.32 or more elsewhere) | R8 | not met |
 | CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R8 | met |
 | Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R8 | met |
 | Halving ratio | at most 0.1 % | 0.1987 % | tt, sample 16 (20 samples 0.028 to 0.199 %, 7 above 0.1 %) | R8 | not met |
 | Residual offset | at most 1.5 LSB | no figure in sign-off: the bench runs outside CI; a draft read 1.381 LSB at worst where it resolved, and all four conditions on only one of eight samples | tt, 8 samples | D2 | not met |
 | Comparator trim range | at least 16 mV | 16.718 mV | ss_cold (16.773 ff_cold, 17.822 tt, 18.146 ff_hot, 18.689 ss_hot) | K2 | met |
 | Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R8 | met |
-| Start-up | at most 5 us | 1.286 us | ss_cold and ff_hot (1.285 us elsewhere) | R8 | met |
+| Start-up | at most 5 us | 1.286 us from 90 % of a 1 us supply ramp, with RST_N released 2 us after the ramp starts; the figure reads the reset's release, not the circuit's settling | ss_cold and ff_hot (1.285 us elsewhere) | R8 | met |
 | DNL | at most 0.9 LSB | 3.14 LSB | tt, mismatch sample 3 (1.31 ss_hot, 1.13 ff_cold, 0.38 ss_cold, ff_hot, tt nominal and sample 19), model | R8 | not met |
 | INL | at most 1.5 LSB | 3.61 LSB | tt, sample 3 (0.77 or less on every other run), model | R8 | not met |
 | Noise at 80 C | at most 1 LSB | 1.71 LSB | ff_hot (1.49 to 1.71 over the three 80 C corners), an estimate from .noise | R8 | not met |
