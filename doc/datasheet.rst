@@ -408,6 +408,23 @@ model, or the sequencer's RTL and routed netlist.
    * - Run
      - What was run
      - Netlist
+   * - R9
+     - ``.ci/run`` in a clean clone of commit 4f44ada with an empty HOME,
+       both configurations, started on 2026-12-22 at 04:05 UTC on this
+       machine. It ended after 2276 s with exit 0: ``SIGNOFF OPEN`` on
+       the column and ``SIGNOFF PASS`` on the drawn integrator.
+     - schematic column, model with schematic block parameters, RTL,
+       routed sequencer, extracted integrator
+   * - A1 to A4
+     - ``signoff sim`` of the transfer bench at ss_cold with the
+       comparator of K1 (A1, A3) and of K2 (A2, A4), at the macro bench's
+       reltol 1e-3 (A1, A2) and at 1e-4 in a scratch copy (A3, A4),
+       2026-12-22
+     - schematic
+   * - N1, N2
+     - ``signoff sim`` of the noise bench at its three corners with the
+       comparator of K1 (N1) and of K2 (N2), 2026-12-22
+     - schematic
    * - K1, K2
      - ``signoff sim`` of the comparator bench at every corner before
        (K1) and after (K2) the coarse trim sources were widened,
@@ -496,15 +513,22 @@ model, or the sequencer's RTL and routed netlist.
        since)
      - extracted integrator
 
+R9 ran after the comparator's coarse trim sources were widened and the
+comparator bench joined sign-off. It read the trim range at 16.718 mV
+(ss_cold) and the every-corner transfer error at 6 LSB at ss_cold, where
+R8 read 5; the code at 1008 moves there with the tolerance's error (runs
+A1 to A4, design failures, entry 36). Noise read 1.72 LSB, halving ratio
+0.1962 %, DNL 3.08 and INL 3.60 LSB on sample 3 at tt, and the other
+figures equal R8's. The README's results table gives R9's figures.
+
 R8 ran after the column transients moved to reltol 1e-3 and the phase
 generator's delay cells gave way to long-channel inverters (design
 failures, entries 31 and 33). It read: transfer error 1 LSB at tt and
 5 LSB at ss_cold (3 ss_hot, 2 ff_cold and ff_hot), model agreement 6 LSB
 at ss_cold (2 at every other corner), halving ratio 0.1987 % (sample
 16), DNL 3.14 and INL 3.61 LSB on sample 3 at tt, power 0.917 mW; the
-OTA, buffer, start-up, noise, sequencer and flow figures equal R7's. The
-README's results table gives R8's figures, and Sections 4.2 to 8 below
-are not brought up to R8 in this revision.
+OTA, buffer, start-up, noise, sequencer and flow figures equal R7's.
+Sections 4.2 to 8 below are not brought up to R8 or R9 in this revision.
 
 R7 ran after the halving repair (Section 5 and the design failures,
 entries 27 and 28). Its figures are in the README's results table and in

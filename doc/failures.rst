@@ -840,3 +840,18 @@ offset bench was not run again. The spread itself stays. Evening out the
 mirror's drain voltages and the replica's common mode would also take
 part of the trim's drift over supply and temperature, which the residual
 offset carries.
+
+The whole CI on these circuits (run R9) read the every-corner transfer
+row at 6 LSB at ss_cold, where R8 read 5: the code at 1008 fell from 1003
+to 1002 with the gain at 0.97685 against 0.97677. The transfer bench at
+ss_cold alone read the same with each comparator (runs A1 and A2), and
+with the macro bench at reltol 1e-4 both comparators read every code,
+the trim setting and the gain (0.9767) alike, 1003 at 1008 (A3 and A4).
+The code moves with the tolerance's error, not with the trim sources,
+which carry no current at that trim setting (5), so the change stands.
+The noise bench's worst figure moved from 1.713 to 1.723 LSB at ff_hot
+(N1 and N2), but at ss_hot its CDS event fell from 562.6 to 342.3 uV
+though the integrator did not change. Its operating points there fall
+to ngspice's transient op in three networks in place of one, so that
+event follows the path the operating point takes. Both stand as bench
+faults in the pending list.

@@ -25,34 +25,34 @@ The table gives the state of each row of the specification. The
 transistor figures come from the schematic (transistor-level netlists of
 the xschem cells, with junction areas and estimated wire loads), and the
 DNL, INL and model-agreement figures from the real-number model with its
-parameters taken from the schematic in the same run. Run R8 is `.ci/run`
-in a clean clone of commit 8143175 with an empty HOME, started on
-2026-12-21 at 16:02 on this machine with no other simulation running; it
-ended in 3075 s with exit 0 (`SIGNOFF OPEN` on the column, `SIGNOFF PASS`
+parameters taken from the schematic in the same run. Run R9 is `.ci/run`
+in a clean clone of commit 4f44ada with an empty HOME, started on
+2026-12-22 at 04:05 on this machine with no other simulation running; it
+ended in 2276 s with exit 0 (`SIGNOFF OPEN` on the column, `SIGNOFF PASS`
 on the drawn integrator). The table gives the worst value over the row's
 corners or samples.
 
 | Row | Limit | Result | Where | Run | State |
 |---|---|---|---|---|---|
-| Transfer error, typical | at most 0.75 LSB | 1 LSB on the schematic (1008 reads 1007, five centres one code low); fails by more with the drawn integrator in the column | tt | R8 | not met |
-| Transfer error, every corner | at most 2 LSB | fails with the drawn integrator in the column at tt, ss_cold and ff_hot, the corners run; 5 LSB on the schematic | ss_cold on the schematic (3 ss_hot, 2 ff_cold and ff_hot, 1 tt) | R8 | not met |
-| Model agreement | at most 1 LSB | 6 LSB | ss_cold (2 at every other corner), model | R8 | not met |
-| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R8 | met |
-| OTA phase margin | at least 60 deg | fails on the drawn integrator at every corner, in the unity-gain sampling and bit-cycle hold networks, by far more than on the schematic; 59.45 deg on the schematic | ff_hot on the schematic, unity-gain sampling network (60.32 or more elsewhere) | R8 | not met |
-| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R8 | met |
-| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R8 | met |
-| Halving ratio | at most 0.1 % | 0.1987 % | tt, sample 16 (20 samples 0.028 to 0.199 %, 7 above 0.1 %) | R8 | not met |
+| Transfer error, typical | at most 0.75 LSB | 1 LSB on the schematic (1008 reads 1007, five centres one code low); fails by more with the drawn integrator in the column | tt | R9 | not met |
+| Transfer error, every corner | at most 2 LSB | fails with the drawn integrator in the column at tt, ss_cold and ff_hot, the corners run; 6 LSB on the schematic, 5 at reltol 1e-4 | ss_cold on the schematic (3 ss_hot, 2 ff_cold and ff_hot, 1 tt) | R9, A4 | not met |
+| Model agreement | at most 1 LSB | 6 LSB | ss_cold (2 at every other corner), model | R9 | not met |
+| OTA DC gain | at least 80 dB | 90.02 dB | ff_hot, worst of every network at rest and at VCM +/- 0.125 V | R9 | met |
+| OTA phase margin | at least 60 deg | fails on the drawn integrator at every corner, in the unity-gain sampling and bit-cycle hold networks, by far more than on the schematic; 59.45 deg on the schematic | ff_hot on the schematic, unity-gain sampling network (60.32 or more elsewhere) | R9 | not met |
+| CMFB phase margin | at least 45 deg | 71.59 deg | ss_cold | R9 | met |
+| Booster phase margin | at least 45 deg | 45.44 deg | ff_cold | R9 | met |
+| Halving ratio | at most 0.1 % | 0.1962 % | tt, sample 16 (20 samples 0.029 to 0.196 %, 7 above 0.1 %) | R9 | not met |
 | Residual offset | at most 1.5 LSB | no figure in sign-off: the bench runs outside CI; a draft read 1.381 LSB at worst where it resolved, and all four conditions on only one of eight samples | tt, 8 samples | D2 | not met |
-| Comparator trim range | at least 16 mV | 16.718 mV | ss_cold (16.773 ff_cold, 17.822 tt, 18.146 ff_hot, 18.689 ss_hot) | K2 | met |
-| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R8 | met |
-| Start-up | at most 5 us | 1.286 us from 90 % of a 1 us supply ramp, with RST_N released 2 us after the ramp starts; the figure reads the reset's release, not the circuit's settling | ss_cold and ff_hot (1.285 us elsewhere) | R8 | met |
-| DNL | at most 0.9 LSB | 3.14 LSB | tt, mismatch sample 3 (1.31 ss_hot, 1.13 ff_cold, 0.38 ss_cold, ff_hot, tt nominal and sample 19), model | R8 | not met |
-| INL | at most 1.5 LSB | 3.61 LSB | tt, sample 3 (0.77 or less on every other run), model | R8 | not met |
-| Noise at 80 C | at most 1 LSB | 1.71 LSB | ff_hot (1.49 to 1.71 over the three 80 C corners), an estimate from .noise | R8 | not met |
-| Power | at most 1.1 mW | 0.917 mW, and 0.032 mW estimated for the sequencer | tt | R8 | met |
-| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R8 | met |
-| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R8 | met |
-| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R8 | met |
+| Comparator trim range | at least 16 mV | 16.718 mV | ss_cold (16.773 ff_cold, 17.822 tt, 18.146 ff_hot, 18.689 ss_hot) | R9 (as K2) | met |
+| Buffer phase margin | at least 45 deg | 46.53 deg | ff_cold, with the bus at the drawn pitch | R9 | met |
+| Start-up | at most 5 us | 1.286 us from 90 % of a 1 us supply ramp, with RST_N released 2 us after the ramp starts; the figure reads the reset's release, not the circuit's settling | ss_cold and ff_cold (1.285 us elsewhere) | R9 | met |
+| DNL | at most 0.9 LSB | 3.08 LSB | tt, mismatch sample 3 (1.31 ss_hot, 1.13 ff_cold, 0.38 ss_cold, ff_hot, tt nominal and sample 19), model | R9 | not met |
+| INL | at most 1.5 LSB | 3.60 LSB | tt, sample 3 (0.77 or less on every other run), model | R9 | not met |
+| Noise at 80 C | at most 1 LSB | 1.72 LSB | ff_hot (1.29 at ss_hot, 1.49 at tt), an estimate from .noise | R9 | not met |
+| Power | at most 1.1 mW | 0.917 mW, and 0.032 mW estimated for the sequencer | tt | R9 | met |
+| Sequencer bench | 0 failures | 0 (81,826 checks in the testbench, 980 in the reset test) | | R9 | met |
+| Flow violations | 0 | 0 | routed sequencer, router, antenna and KLayout DRC | R9 | met |
+| Setup and hold slack | 0 ns or more | 36.114 and 0.185 ns | worst of slow and fast with a 5 % derate | R9 | met |
 
 The sequencer's power is OpenSTA's estimate at the typical corner with its
 default input activity, not a simulation. The flow's violation count
@@ -219,31 +219,36 @@ switched-capacitor nodes have no operating point at full supply and the
 null needs about eight of its time constants at ss_hot. The offset bench
 stays outside CI (pending list and design failures, entry 32).
 
-Run R8 took 3075 s (51 minutes) on 8 cores, against 6939 s for R7, with
+Run R9 took 2276 s (38 minutes) on 8 cores, against 3075 s for R8, with
 the drawn integrator's configuration beside the column's as in CI. The
-CPU time of each bench in R8, summed over its ngspice processes by a
+CPU time of each bench in R9, summed over its ngspice processes by a
 monitor that sampled every 10 s (so the short AC and digital runs are
 under-counted, and the logic and flow, which run no ngspice, are not in
-it), was as follows, with R7's beside it.
+it), was as follows, with R8's beside it. The circuits differ only in the
+comparator's coarse trim sources, and the comparator bench is new in R9.
+The other benches took 26 to 30 % less CPU time than in R8 on the same
+decks, with no other simulation running in either; the cause was not
+traced.
 
-| Bench | R8 CPU time (minutes) | R7 |
+| Bench | R9 CPU time (minutes) | R8 |
 |---|---|---|
-| transfer (with the model's block runs), five corners | 204.2 (38.4 to 43.0 a corner) | 382.0 |
-| halving, 20 samples | 50.4 | 184.6 |
-| model, five corners and two samples at tt | 39.1 | 83.1 |
-| ota | 28.8 | 51.7 |
-| start-up, five corners | 23.3 | 79.3 (reltol 1e-4) |
-| ota on the drawn integrator | 18.1 | 28.3 |
-| noise, three corners | 4.7 | 5.6 |
-| power | 2.8 | 7.6 |
+| transfer (with the model's block runs), five corners | 149.2 (28.3 to 31.0 a corner) | 204.2 |
+| halving, 20 samples | 35.7 | 50.4 |
+| model, five corners and two samples at tt | 27.2 | 39.1 |
+| ota | 20.7 | 28.8 |
+| start-up, five corners | 16.4 | 23.3 |
+| ota on the drawn integrator | 13.4 | 18.1 |
+| comparator, five corners | 7.6 | not in R8 |
+| noise, three corners | 3.1 | 4.7 |
+| power | 1.8 | 2.8 |
 | buffer | under 0.1 | under 0.1 |
 | logic and flow | not sampled (about 3 minutes, mostly the flow) | about 3 |
-| all | 371.4 | 822 |
+| all | 275.1 | 371.4 |
 
-The transfer bench ended at every corner about 34 minutes into R8, the
-halving bench at 39 minutes, the start-up bench at 45 and the model bench
-at 51, its last corners being ff_cold and ff_hot, whose block runs keep
-reltol 1e-4.
+The transfer bench ended at every corner about 25 minutes into R9, the
+halving bench at 29 minutes, the comparator bench at 30, the start-up
+bench at 34 and the model bench at 38, read from the file times of each
+bench's run folder.
 
 The extracted integrator in the column costs CPU time in every column
 bench. One conversion frame at tt (the power deck, 3.45 us at reltol
@@ -251,9 +256,9 @@ bench. One conversion frame at tt (the power deck, 3.45 us at reltol
 287.7 s of one thread with the extracted integrator against 220.9 s with
 the schematic, 1.30 times, over 11,321 against 10,868 time points, so
 most of the cost is per time point. It read 0.929 against 0.921 mW.
-Scaled by that ratio, R8's column transients (transfer, halving, model,
-start-up and power, 319 CPU-minutes) would take about 415, and the whole
-CI about 470 CPU-minutes, near 60 minutes on 8 cores; that is an
+Scaled by that ratio, R9's column transients (transfer, halving, model,
+start-up and power, 230 CPU-minutes) would take about 300, and the whole
+CI about 345 CPU-minutes, near 45 minutes on 8 cores; that is an
 estimate from the ratio, not a run.
 
 The runs named in this section and in the design failures entries 31 to
@@ -261,6 +266,7 @@ The runs named in this section and in the design failures entries 31 to
 
 | Run | What was run | Netlist |
 |---|---|---|
+| R9 | `.ci/run` in a clean clone of commit 4f44ada, empty HOME, 2026-12-22 from 04:05 | schematic column, model, RTL, routed sequencer, extracted integrator |
 | R8 | `.ci/run` in a clean clone of commit 8143175, empty HOME, 2026-12-21 from 16:02 | schematic column, model, RTL, routed sequencer, extracted integrator |
 | T12 | `make typical` at commit e75775c with the transfer bench's cell-list fix of f1efdd0, 15:50 to 16:01, with two other simulations running | schematic |
 | Q1 to Q14 | the halving deck written by `signoff sim` at commit def5675, run again with only its tolerance or time step changed | schematic |
@@ -272,5 +278,8 @@ The runs named in this section and in the design failures entries 31 to
 | D2 | `signoff sim` of the offset bench draft (branch offset-bench-draft) on all eight samples at tt, on the circuits of R8, 16:56 to 17:32 | schematic |
 | L1 | the power deck at tt with the extracted integrator in place of the schematic one | extracted integrator |
 | K1, K2 | `signoff sim` of the comparator bench at every corner, before (K1) and after (K2) the coarse trim sources were widened | schematic |
+| A1, A2 | `signoff sim` of the transfer bench at ss_cold with the comparator of K1 (A1) and of K2 (A2), 2026-12-22 | schematic |
+| A3, A4 | the same with the macro bench at reltol 1e-4 in a scratch copy (A3 with K1's comparator, A4 with K2's) | schematic |
+| N1, N2 | `signoff sim` of the noise bench at its three corners with the comparator of K1 (N1) and of K2 (N2), 2026-12-22 | schematic |
 | K3 | a DC sweep of the comparator alone with its bias at eleven conditions, the threshold read where the preamplifier's outputs cross, with ammeters in the replica's difference current and the trim current, on K1's circuits (design failures, entry 36) | schematic |
 | C1 | a steered run at tt on R8's circuits, the states of the null, the common-mode loop, CF and the comparator before each of four conversions after the reset (design failures, entry 34) | schematic |
