@@ -430,6 +430,10 @@ model, or the sequencer's RTL and routed netlist.
        (K1) and after (K2) the coarse trim sources were widened,
        2026-12-22
      - schematic
+   * - K4
+     - the DC threshold sweep of K3 at tt, ss_hot and ff_hot over the trim
+       settings, on the comparator netlists of K1 and K2, 2026-12-22
+     - schematic
    * - K3
      - a DC sweep of the comparator alone with its bias at eleven
        conditions, the threshold read where the preamplifier's outputs

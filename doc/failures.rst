@@ -831,9 +831,13 @@ The coarse sources now carry 3.2 fine units for each unit of their
 binary weight, in place of 2.67, so setting 31 carries 79 units in place
 of 71. Settings 0 to 16 carry the same current as before. Run K2 read
 16.718 mV at ss_cold, 16.773 mV at ff_cold, 17.822 mV at tt, 18.146 mV
-at ff_hot and 18.689 mV at ss_hot. The fine steps and the offset at
-setting 0 kept their values within the bisection's 20 uV, and the step
-from setting 16 to 17 is now 0.74 to 1.0 mV. The transfer bench trims to
+at ff_hot and 18.689 mV at ss_hot, and the step from setting 16 to 17
+is now 0.74 to 1.0 mV. A DC sweep of both netlists (run K4) read the
+thresholds at settings 0 to 16 within 1 uV of each other at tt, ss_hot
+and ff_hot. The bench's bisection read them within 40 uV at tt, ss_hot,
+ss_cold and ff_cold, but up to 0.26 mV apart at ff_hot (setting -1 at
+-0.226 against -0.092 mV, setting -16 at -3.742 against -4.004 mV), so
+its transient reading scatters there by more than a fine step. The transfer bench trims to
 settings 6 and 7 at tt and the eight offset samples of run D2 to -2 to
 8, all in the fine range, where no coarse source carries current, so the
 offset bench was not run again. The spread itself stays. Evening out the

@@ -278,6 +278,7 @@ The runs named in this section and in the design failures entries 31 to
 | D2 | `signoff sim` of the offset bench draft (branch offset-bench-draft) on all eight samples at tt, on the circuits of R8, 16:56 to 17:32 | schematic |
 | L1 | the power deck at tt with the extracted integrator in place of the schematic one | extracted integrator |
 | K1, K2 | `signoff sim` of the comparator bench at every corner, before (K1) and after (K2) the coarse trim sources were widened | schematic |
+| K4 | the DC threshold sweep of K3 at tt, ss_hot and ff_hot, settings -31 to 31, on the comparator netlists of K1 and K2 | schematic |
 | A1, A2 | `signoff sim` of the transfer bench at ss_cold with the comparator of K1 (A1) and of K2 (A2), 2026-12-22 | schematic |
 | A3, A4 | the same with the macro bench at reltol 1e-4 in a scratch copy (A3 with K1's comparator, A4 with K2's) | schematic |
 | N1, N2 | `signoff sim` of the noise bench at its three corners with the comparator of K1 (N1) and of K2 (N2), 2026-12-22 | schematic |
